@@ -1,0 +1,45 @@
+* ==============================================================================
+* rig.spice  supplies, LO, loads and gate settling of the transient benches
+* ==============================================================================
+
+.param lo_period=413.2231p
+
+* ------------------------------------------------------------------------------
+* Supplies and pins
+* ------------------------------------------------------------------------------
+vsup   vdd 0 {vdd}
+ven    en_src 0 {vdd}
+ren    en_src en 1k
+vref   vref_src 0 0.55
+rref   vref_src vref_cm 1k
+
+* ------------------------------------------------------------------------------
+* LO phases, each a quarter period after the one before
+* ------------------------------------------------------------------------------
+xlo0   lo_0   lo_source params: delay=0              start=0
+xlo90  lo_90  lo_source params: delay={lo_period/4}  start=0
+xlo180 lo_180 lo_source params: delay=0              start=1
+xlo270 lo_270 lo_source params: delay={lo_period/4}  start=1
+
+* ------------------------------------------------------------------------------
+* Mixer and filter inputs
+* ------------------------------------------------------------------------------
+xlna   rf emf lna_model
+xdut   vdd 0 en rf lo_0 lo_90 lo_180 lo_270 vref_cm bb_ip bb_in bb_qp bb_qn farlow_mixer
+xbbi   bb_ip bb_in en bbf_model
+xbbq   bb_qp bb_qn en bbf_model
+
+* ------------------------------------------------------------------------------
+* Gate settling, first 20 ns
+* ------------------------------------------------------------------------------
+vsettle settle 0 pwl(0 1 20n 1 20.1n 0)
+xsia1  xdut.gia1 xdut.vb_mix settle gate_settle
+xsia2  xdut.gia2 xdut.vb_mix settle gate_settle
+xsib1  xdut.gib1 xdut.vb_mix settle gate_settle
+xsib2  xdut.gib2 xdut.vb_mix settle gate_settle
+xsqa1  xdut.gqa1 xdut.vb_mix settle gate_settle
+xsqa2  xdut.gqa2 xdut.vb_mix settle gate_settle
+xsqb1  xdut.gqb1 xdut.vb_mix settle gate_settle
+xsqb2  xdut.gqb2 xdut.vb_mix settle gate_settle
+
+.ic v(bb_ip)=0.55 v(bb_in)=0.55 v(bb_qp)=0.55 v(bb_qn)=0.55

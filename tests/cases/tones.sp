@@ -1,0 +1,26 @@
+* raw-file reader case: known tones and a known current
+* ==============================================================================
+* tones.sp  known tones for the raw reader and the post step
+* ==============================================================================
+* 30 mV at 20 MHz on I, 15 mV on Q leading by 90 degrees, 10 mV of RF at rf,
+* 2 mA drawn from vsup, a 0.3 V square at the gate with 50 ps edges.
+
+.param period=413.2231p
+vrf    rf 0 sin(0 10m 2.44g)
+bip    bb_ip 0 v = 0.55 + 15m*cos(2*pi*20e6*time) + 5m*cos(2*pi*2.42e9*time)
+bin    bb_in 0 v = 0.55 - 15m*cos(2*pi*20e6*time) + 5m*cos(2*pi*2.42e9*time)
+bqp    bb_qp 0 v = 0.56 + 7.5m*cos(2*pi*20e6*time + pi/2)
+bqn    bb_qn 0 v = 0.56 - 7.5m*cos(2*pi*20e6*time + pi/2)
+vgate  xdut.gia1 0 pulse(0.65 0.95 0 62.5p 62.5p {period/2-62.5p} {period})
+vsup   vdd 0 1.8
+rsup   vdd 0 900
+
+.tran 2p 90n
+
+.control
+run
+write tones.raw v(rf) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xdut.gia1) i(vsup)
+set filetype=ascii
+write tones_ascii.raw v(rf) v(bb_ip) i(vsup)
+.endc
+.end

@@ -1,0 +1,49 @@
+# ==============================================================================
+# test_compression.py  P1dB extraction and available power
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from farlow import compression
+
+STEPS = np.arange(-24.0, -2.0, 3.0)
+
+
+def compressed_gain(power_dbm, p1db_dbm, small_signal_db=12.0):
+    """A third-order drop, which grows with input power and is exactly 1 dB at p1db_dbm."""
+    return small_signal_db - 10 ** ((power_dbm - p1db_dbm) / 10)
+
+
+def test_known_p1db():
+    gains = compressed_gain(STEPS, -13.0)
+    assert compression.p1db(STEPS, gains, 12.0) == pytest.approx(-13.0, abs=0.3)
+
+
+def test_reference_at_small_signal_not_first_step():
+    # -19 dBm misses a -18 dBm limit; referred to the -24 dBm step it would read about -18
+    gains = compressed_gain(STEPS, -19.0)
+    assert compression.p1db(STEPS, gains, 12.0) == pytest.approx(-19.0, abs=0.3)
+    assert compression.p1db(STEPS[1:], gains[1:], gains[0]) > -18.5
+
+
+def test_no_bracket_fails():
+    gains = compressed_gain(STEPS, 5.0)
+    with pytest.raises(compression.MeasurementError, match="brackets"):
+        compression.p1db(STEPS, gains, 12.0)
+
+
+def test_sweep_starting_compressed_fails():
+    gains = compressed_gain(STEPS, -26.0)
+    with pytest.raises(compression.MeasurementError, match="too high"):
+        compression.p1db(STEPS, gains, 12.0)
+
+
+def test_falling_steps_fail():
+    with pytest.raises(compression.MeasurementError, match="rise"):
+        compression.p1db(STEPS[::-1], compressed_gain(STEPS[::-1], -13.0), 12.0)
+
+
+def test_available_power_round_trip():
+    assert compression.available_dbm(compression.emf_amplitude(-40.0)) == pytest.approx(-40.0)
+    assert compression.emf_amplitude(-40.0) == pytest.approx(6.3246e-3, rel=1e-4)

@@ -1,0 +1,53 @@
+# ==============================================================================
+# test_iq.py  I/Q phase, gain mismatch and worst-of choice
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from farlow import iq
+
+
+def test_q_leading_reads_plus_90():
+    tone_i, tone_q = 0.03 * np.exp(0.4j), 0.03 * np.exp(0.4j + 1j * np.pi / 2)
+    assert iq.quadrature_deg(tone_i, tone_q) == pytest.approx(90.0)
+
+
+def test_swapped_channels_flip_phase_and_mismatch():
+    tone_i, tone_q = 0.030 * np.exp(2.0j), 0.027 * np.exp(2.0j + 1j * np.pi / 2)
+    gain_i, gain_q = 20 * np.log10(0.030 / 0.01), 20 * np.log10(0.027 / 0.01)
+    assert iq.quadrature_deg(tone_i, tone_q) == pytest.approx(90.0)
+    assert iq.quadrature_deg(tone_q, tone_i) == pytest.approx(-90.0)
+    assert iq.gain_mismatch_db(gain_i, gain_q) == pytest.approx(20 * np.log10(0.030 / 0.027))
+    assert iq.gain_mismatch_db(gain_q, gain_i) == pytest.approx(-20 * np.log10(0.030 / 0.027))
+
+
+def test_phase_wraps_across_180():
+    assert iq.quadrature_deg(np.exp(3.0j), np.exp(-3.0j)) == pytest.approx(np.degrees(2 * np.pi - 6.0))
+
+
+def test_missing_tone_fails():
+    with pytest.raises(iq.MeasurementError):
+        iq.quadrature_deg(0, 1j)
+
+
+@pytest.mark.parametrize("values", [[9.1, 12.4], [12.4, 9.1]])
+def test_worst_against_a_floor(values):
+    assert iq.worst(values, limit_low=8) == 9.1
+
+
+@pytest.mark.parametrize("values", [[7.5, 9.2], [9.2, 7.5]])
+def test_worst_against_a_ceiling(values):
+    assert iq.worst(values, limit_high=10) == 9.2
+
+
+@pytest.mark.parametrize("values", [[-0.2, 0.45], [0.45, -0.2], [-0.45, 0.2], [0.2, -0.45]])
+def test_worst_against_both(values):
+    assert abs(iq.worst(values, -0.6, 0.6)) == 0.45
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(iq.MeasurementError):
+        iq.worst([], limit_low=0)
+    with pytest.raises(iq.MeasurementError):
+        iq.worst([1.0, float("nan")], limit_low=0)
