@@ -95,8 +95,9 @@ set num_threads=1
 set gates = ( ia1 ia2 ib1 ib2 qa1 qa2 qb1 qb2 )
 
 * R_G devices of one gate_coupler, named as in its netlist
-set rg_type    = r
-set rg_devices = ( r_g )
+set rg_prefix  = onoise.m
+set rg_devices = ( xma1 xma2 xma3 xma4 xma5 xma6 xma7 xma8 xmb1 xmb2 xmb3 xmb4 xmb5 xmb6 xmb7 xmb8 )
+set rg_model   = msky130_fd_pr__pfet_01v8
 
 op
 let supply = v(vdd)
@@ -119,7 +120,7 @@ foreach gate $gates
   foreach device $rg_devices
     let rg_count = rg_count + 1
     let rg_part = 0
-    let rg_part = onoise_{$rg_type}.xdut.xgate_{$gate}.{$device}^2
+    let rg_part = {$rg_prefix}.xdut.xgate_{$gate}.{$device}.{$rg_model}^2
     if rg_part > 0
       let rg_sum = rg_sum + rg_part
       let rg_found = rg_found + 1
@@ -150,7 +151,7 @@ foreach gate $gates
   foreach device $rg_devices
     let rg_count = rg_count + 1
     let rg_part = 0
-    let rg_part = onoise_{$rg_type}.xdut.xgate_{$gate}.{$device}^2
+    let rg_part = {$rg_prefix}.xdut.xgate_{$gate}.{$device}.{$rg_model}^2
     if rg_part > 0
       let rg_sum = rg_sum + rg_part
       let rg_found = rg_found + 1
