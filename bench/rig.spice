@@ -16,10 +16,10 @@ rref   vref_src vref_cm 1k
 * ------------------------------------------------------------------------------
 * LO phases, each a quarter period after the one before
 * ------------------------------------------------------------------------------
-xlo0   lo_0   lo_source params: delay=0              start=0
-xlo90  lo_90  lo_source params: delay={lo_period/4}  start=0
-xlo180 lo_180 lo_source params: delay=0              start=1
-xlo270 lo_270 lo_source params: delay={lo_period/4}  start=1
+xlo0   lo_0   lo_source delay=0              start=0
+xlo90  lo_90  lo_source delay={lo_period/4}  start=0
+xlo180 lo_180 lo_source delay=0              start=1
+xlo270 lo_270 lo_source delay={lo_period/4}  start=1
 
 * ------------------------------------------------------------------------------
 * Mixer and filter inputs

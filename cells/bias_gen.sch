@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 920 130 0 1 {name=l60 lab=gate}
 C {devices/lab_pin.sym} 920 190 0 1 {name=l61 lab=drain}
 C {devices/lab_pin.sym} 900 160 0 0 {name=l62 lab=vss}
 T {R_D, drops the replica drain to about 0.55 V} 980 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 160 0 0 {name=M15 L=0.25 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 160 0 0 {name=M15 L=0.25 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 130 0 1 {name=l63 lab=drain}
 C {devices/lab_pin.sym} 1240 160 0 0 {name=l64 lab=gate}
 C {devices/lab_pin.sym} 1280 190 0 1 {name=l65 lab=vss}

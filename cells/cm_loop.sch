@@ -108,13 +108,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 160 0 0 {name=C5 model=cap_mim_m3_1 W=28 
 C {devices/lab_pin.sym} 1600 130 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 1600 190 0 1 {name=l56 lab=gate}
 T {dominant pole, held to vdd like the bleeder sources} 1660 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 420 0 0 {name=M8 L=0.25 W=140 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 420 0 0 {name=M8 L=0.5 W=280 nf=56 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 450 0 1 {name=l57 lab=out_p}
 C {devices/lab_pin.sym} -120 420 0 0 {name=l58 lab=gate}
 C {devices/lab_pin.sym} -80 390 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} -80 420 0 1 {name=l60 lab=vdd}
 T {bleeder, 0.85 mA at Vsg 1.2 V at ss_cold} -40 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 420 0 0 {name=M9 L=0.25 W=140 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 420 0 0 {name=M9 L=0.5 W=280 nf=56 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 450 0 1 {name=l61 lab=out_n}
 C {devices/lab_pin.sym} 220 420 0 0 {name=l62 lab=gate}
 C {devices/lab_pin.sym} 260 390 0 1 {name=l63 lab=vdd}
