@@ -11,7 +11,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all netlists test typical check clean
+.PHONY: all setup netlists test typical check clean
 
 all: netlists
 
@@ -30,13 +30,16 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 # Checks
 # ------------------------------------------------------------------------------
 
-test:
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-typical: netlists
+typical: setup netlists
 	signoff sim signoff/farlow.toml conversion --corner tt
 
-check: netlists
+check: setup netlists
 	signoff run signoff/farlow.toml
 
 clean:

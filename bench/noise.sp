@@ -51,18 +51,27 @@ xbbf_q  bb_qp bb_qn en bbf_model
 * ------------------------------------------------------------------------------
 * Each gate is held at vb_mix plus or minus swing by a 10 H choke from a source
 * that follows vb_mix. The choke is noiseless and is 1.3 Gohm at 20 MHz, far
-* above R_G. v_state (+1 or -1) selects the state and is set to 0 before the
-* transient, whose operating point then holds every gate at vb_mix with no
-* current in the chokes.
+* above R_G. v_state (+1 or -1) selects the state. It is set to 0 before the
+* transient, where each source follows its gate's LO instead, so that the
+* operating point has every gate at its LO-running level, as the settling
+* switches set it, with no current in the chokes.
 v_state state 0 dc 0
 b_ia1   hold_ia1 0 v = v(xdut.vb_mix) + v(state)*swing
++         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_ip)/vdd - 1)
 b_ia2   hold_ia2 0 v = v(xdut.vb_mix) - v(state)*swing
++         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_in)/vdd - 1)
 b_ib1   hold_ib1 0 v = v(xdut.vb_mix) - v(state)*swing
++         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_in)/vdd - 1)
 b_ib2   hold_ib2 0 v = v(xdut.vb_mix) + v(state)*swing
++         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_ip)/vdd - 1)
 b_qa1   hold_qa1 0 v = v(xdut.vb_mix) + v(state)*swing
++         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_qp)/vdd - 1)
 b_qa2   hold_qa2 0 v = v(xdut.vb_mix) - v(state)*swing
++         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_qn)/vdd - 1)
 b_qb1   hold_qb1 0 v = v(xdut.vb_mix) - v(state)*swing
++         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_qn)/vdd - 1)
 b_qb2   hold_qb2 0 v = v(xdut.vb_mix) + v(state)*swing
++         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_qp)/vdd - 1)
 l_ia1   hold_ia1 xdut.gia1 10
 l_ia2   hold_ia2 xdut.gia2 10
 l_ib1   hold_ib1 xdut.gib1 10
@@ -75,20 +84,18 @@ l_qb2   hold_qb2 xdut.gqb2 10
 * ------------------------------------------------------------------------------
 * Start of the transient
 * ------------------------------------------------------------------------------
-* The outputs start at the common mode that the loops hold with the LO running.
-* .ic acts on the transient only.
-.ic v(bb_ip)=0.55 v(bb_in)=0.55 v(bb_qp)=0.55 v(bb_qn)=0.55
-
-* The DC value keeps the switches open in the .noise operating points.
-v_settle settle 0 dc 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
-xset_ia1 xdut.gia1 xdut.vb_mix settle gate_settle
-xset_ia2 xdut.gia2 xdut.vb_mix settle gate_settle
-xset_ib1 xdut.gib1 xdut.vb_mix settle gate_settle
-xset_ib2 xdut.gib2 xdut.vb_mix settle gate_settle
-xset_qa1 xdut.gqa1 xdut.vb_mix settle gate_settle
-xset_qa2 xdut.gqa2 xdut.vb_mix settle gate_settle
-xset_qb1 xdut.gqb1 xdut.vb_mix settle gate_settle
-xset_qb2 xdut.gqb2 xdut.vb_mix settle gate_settle
+* The settling switches put every gate at its LO-running level in the
+* operating point, so the loops start balanced. The DC value keeps the
+* switches open in the .noise operating points.
+v_settle settle 0 dc 0 pwl(0 2 1n 2 2n 1 20n 1 20.1n 0)
+xset_ia1 xdut.gia1 xdut.lo_ip xdut.vb_mix settle gate_settle swing={swing}
+xset_ia2 xdut.gia2 xdut.lo_in xdut.vb_mix settle gate_settle swing={swing}
+xset_ib1 xdut.gib1 xdut.lo_in xdut.vb_mix settle gate_settle swing={swing}
+xset_ib2 xdut.gib2 xdut.lo_ip xdut.vb_mix settle gate_settle swing={swing}
+xset_qa1 xdut.gqa1 xdut.lo_qp xdut.vb_mix settle gate_settle swing={swing}
+xset_qa2 xdut.gqa2 xdut.lo_qn xdut.vb_mix settle gate_settle swing={swing}
+xset_qb1 xdut.gqb1 xdut.lo_qn xdut.vb_mix settle gate_settle swing={swing}
+xset_qb2 xdut.gqb2 xdut.lo_qp xdut.vb_mix settle gate_settle swing={swing}
 
 .control
 set num_threads=1

@@ -30,16 +30,16 @@ xbbi   bb_ip bb_in en bbf_model
 xbbq   bb_qp bb_qn en bbf_model
 
 * ------------------------------------------------------------------------------
-* Gate settling, first 20 ns
+* Gate settling, first 20 ns, from the LO-running levels
 * ------------------------------------------------------------------------------
-vsettle settle 0 pwl(0 1 20n 1 20.1n 0)
-xsia1  xdut.gia1 xdut.vb_mix settle gate_settle
-xsia2  xdut.gia2 xdut.vb_mix settle gate_settle
-xsib1  xdut.gib1 xdut.vb_mix settle gate_settle
-xsib2  xdut.gib2 xdut.vb_mix settle gate_settle
-xsqa1  xdut.gqa1 xdut.vb_mix settle gate_settle
-xsqa2  xdut.gqa2 xdut.vb_mix settle gate_settle
-xsqb1  xdut.gqb1 xdut.vb_mix settle gate_settle
-xsqb2  xdut.gqb2 xdut.vb_mix settle gate_settle
+.param settle_swing={0.25*vdd/2}
+vsettle settle 0 pwl(0 2 1n 2 2n 1 20n 1 20.1n 0)
+xsia1  xdut.gia1 xdut.lo_ip xdut.vb_mix settle gate_settle swing={settle_swing}
+xsia2  xdut.gia2 xdut.lo_in xdut.vb_mix settle gate_settle swing={settle_swing}
+xsib1  xdut.gib1 xdut.lo_in xdut.vb_mix settle gate_settle swing={settle_swing}
+xsib2  xdut.gib2 xdut.lo_ip xdut.vb_mix settle gate_settle swing={settle_swing}
+xsqa1  xdut.gqa1 xdut.lo_qp xdut.vb_mix settle gate_settle swing={settle_swing}
+xsqa2  xdut.gqa2 xdut.lo_qn xdut.vb_mix settle gate_settle swing={settle_swing}
+xsqb1  xdut.gqb1 xdut.lo_qn xdut.vb_mix settle gate_settle swing={settle_swing}
+xsqb2  xdut.gqb2 xdut.lo_qp xdut.vb_mix settle gate_settle swing={settle_swing}
 
-.ic v(bb_ip)=0.55 v(bb_in)=0.55 v(bb_qp)=0.55 v(bb_qn)=0.55

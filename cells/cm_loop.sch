@@ -74,12 +74,12 @@ C {devices/lab_pin.sym} 1580 -100 0 0 {name=l32 lab=en}
 C {devices/lab_pin.sym} 1620 -70 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=l34 lab=vss}
 T {matches M1} 1660 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 160 0 0 {name=M3 L=0.25 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 160 0 0 {name=M3 L=0.25 W=90 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 190 0 1 {name=l35 lab=tail}
 C {devices/lab_pin.sym} -120 160 0 0 {name=l36 lab=vbp}
 C {devices/lab_pin.sym} -80 130 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} -80 160 0 1 {name=l38 lab=vdd}
-T {1.5 bias units, about 27 uA at tt} -40 200 0 0 0.15 0.15 {}
+T {4.5 bias units, about 80 uA at tt, for fast CM recovery} -40 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 160 0 0 {name=M4 L=0.25 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 190 0 1 {name=l39 lab=mirror}
 C {devices/lab_pin.sym} 220 160 0 0 {name=l40 lab=tap}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 1240 160 0 0 {name=l52 lab=mirror}
 C {devices/lab_pin.sym} 1280 190 0 1 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1280 160 0 1 {name=l54 lab=vss}
 T {load} 1320 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 160 0 0 {name=C5 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 160 0 0 {name=C5 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 130 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 1600 190 0 1 {name=l56 lab=gate}
 T {dominant pole, held to vdd like the bleeder sources} 1660 200 0 0 0.15 0.15 {}
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} -80 450 0 1 {name=l57 lab=out_p}
 C {devices/lab_pin.sym} -120 420 0 0 {name=l58 lab=gate}
 C {devices/lab_pin.sym} -80 390 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} -80 420 0 1 {name=l60 lab=vdd}
-T {bleeder, 0.85 mA at Vsg 1.2 V at ss_cold} -40 460 0 0 0.15 0.15 {}
+T {bleeder, L = 0.5 for output resistance, W doubled with L} -40 460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 420 0 0 {name=M9 L=0.5 W=280 nf=56 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 450 0 1 {name=l61 lab=out_n}
 C {devices/lab_pin.sym} 220 420 0 0 {name=l62 lab=gate}

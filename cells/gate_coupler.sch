@@ -20,8 +20,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -300 0 0 {name=C_RF model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} -60 -330 0 1 {name=l1 lab=g}
 C {devices/lab_pin.sym} -60 -270 0 1 {name=l2 lab=rf}
 T {a = C_RF/C_tot near 0.6 with C_tot
-near 220 fF (mixer gate 27 fF mean,
-5 fF wire). Bottom plate on rf} -30 -330 0 0 0.15 0.15 {}
+near 420 fF (W=8 mixer gate about 54 fF
+mean, 9 fF wire). Bottom plate on rf} -30 -330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -300 0 0 {name=C_LO model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -330 0 1 {name=l3 lab=g}
 C {devices/lab_pin.sym} 240 -270 0 1 {name=l4 lab=lo}

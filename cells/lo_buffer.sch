@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 840 -160 0 0 {name=l37 lab=drive}
 C {devices/lab_pin.sym} 880 -190 0 1 {name=l38 lab=out}
 C {devices/lab_pin.sym} 880 -130 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 880 -160 0 1 {name=l40 lab=vss}
-T {About 95 fF load (two C_LO paths and
-wire): 50 to 70 ps edges at the gate.
+T {About 170 fF load (two C_LO paths of
+80 fF and wire): 50 to 70 ps edges at tt.
 p/n ratio set for a 50% duty cycle} 900 -100 0 0 0.15 0.15 {}
 T {en low: lo_n high, out held low, no static path} -160 60 0 0 0.15 0.15 {}

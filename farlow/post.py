@@ -19,8 +19,8 @@ from .tone import IF_HZ, LO_HZ, RF_HZ, WINDOW_S, MeasurementError
 NS = 1e-9
 
 CONVERSION_START  = 40 * NS
-MISMATCH_OFFSET   = 25 * NS
-MISMATCH_START    = 50 * NS
+MISMATCH_START    = 40 * NS
+MISMATCH_OFFSET   = 95 * NS
 COMPRESSION_FIRST = 40 * NS
 COMPRESSION_STEP  = 55 * NS
 
@@ -111,8 +111,7 @@ def conversion(folder):
     emit("supply_ma", -window_mean(time, plot["i(vsup)"], start, WINDOW_S) * 1e3)
     for positive, negative in (("v(bb_ip)", "v(bb_in)"), ("v(bb_qp)", "v(bb_qn)")):
         emit("output_cm_v", window_mean(time, (plot[positive] + plot[negative]) / 2, start, WINDOW_S))
-    if "lo_buffer_supply" in {name.lower() for name in plot.names}:
-        emit("lo_buffer_ma", -window_mean(time, plot["lo_buffer_supply"], start, WINDOW_S) * 1e3)
+    emit("lo_buffer_ma", window_mean(time, plot["lo_buffer_supply"], start, WINDOW_S) * 1e3)
     edge, swing = edge_ps(time, plot["v(xdut.gia1)"], start, WINDOW_S)
     emit("lo_edge_ps", edge)
     emit("gate_swing_v", swing)
@@ -138,6 +137,9 @@ def compression_bench(folder):
             gains[name].append(tone.db(tone_if / rf))
 
     # the first step is the small-signal reference, far below compression
+    if powers[0] > powers[1] - 10:
+        raise MeasurementError(f"the reference step at {powers[0]:.1f} dBm is within 10 dB of the sweep's "
+                               f"first step at {powers[1]:.1f} dBm, so it is not small-signal")
     for name in ("I", "Q"):
         point = compression.p1db(powers[1:], gains[name][1:], gains[name][0])
         emit("p1db_dbm", point)

@@ -3,7 +3,8 @@
 * tones.sp  known tones for the raw reader and the post step
 * ==============================================================================
 * 30 mV at 20 MHz on I, 15 mV on Q leading by 90 degrees, 10 mV of RF at rf,
-* 2 mA drawn from vsup, a 0.3 V square at the gate with 50 ps edges.
+* 2 mA drawn from vsup, 1.5 mA of LO-buffer current, a 0.3 V square at the
+* gate with 50 ps edges.
 
 .param period=413.2231p
 vrf    rf 0 sin(0 10m 2.44g)
@@ -19,7 +20,8 @@ rsup   vdd 0 900
 
 .control
 run
-write tones.raw v(rf) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xdut.gia1) i(vsup)
+let lo_buffer_supply = 1.5e-3 + 0 * time
+write tones.raw v(rf) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xdut.gia1) i(vsup) lo_buffer_supply
 set filetype=ascii
 write tones_ascii.raw v(rf) v(bb_ip) i(vsup)
 .endc
