@@ -18,13 +18,14 @@ The findings of the first review are listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 30 26
+   :widths: 6 26 7 26 21 14
 
    * - Finding
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - DR-1
      - At ss_cold (1.4 V, -40 C) a PMOS input pair with its gates at 0.55 V sits
        0.2 to 0.4 V below threshold, so the CM loop is open.
@@ -32,6 +33,7 @@ The findings of the first review are listed in the following table.
      - Both OTA inputs are divided to about 0.18 V by matched res_high_po
        dividers. The bleeders are sized at ss_cold.
      - stability bench at ss_cold; output_common_mode row at every corner
+     - met at every corner but ss_cold, where the bias is starved (pending)
    * - DR-2
      - The gate bias resistor's noise at the IF does not cancel. With 100 kohm
        the DSB noise figure is near 30 dB.
@@ -39,6 +41,7 @@ The findings of the first review are listed in the following table.
      - Re{Z_gate} at 20 MHz is held to 50 ohm or less by a pfet_01v8
        pseudo-resistor of about 10 Mohm or more.
      - noise bench, which prints rg_share_pct beside nf_dsb_db
+     - R_G share under 1%; the noise figure itself is missed (pending)
    * - DR-3
      - With the bias set by the idle device, the LO-high current falls at
        ss_hot and the gain is about 6 dB.
@@ -46,6 +49,7 @@ The findings of the first review are listed in the following table.
      - a near 0.6, b near 0.25, a replica that holds the LO-high device, R_L
        near 2.5 kohm.
      - conversion bench at every corner
+     - met at tt and ff_cold; missed at ss_cold, ss_hot and ff_hot (pending)
    * - DR-4
      - Four LO buffers driving 80 fF each draw 6.1 to 6.7 mA, so the supply
        current exceeds 10 mA.
@@ -53,6 +57,7 @@ The findings of the first review are listed in the following table.
      - b near 0.25 cuts each LO load to about 62 fF, and 50 to 70 ps edges are
        accepted.
      - supply_ma and lo_buffer_ma of the conversion bench at tt
+     - met at tt (8.4 mA, buffers 5.4 mA over their 4.5 mA budget)
    * - DR-5
      - The offset is largest at the cold corners, which the mismatch runs left
        out.
@@ -60,6 +65,7 @@ The findings of the first review are listed in the following table.
      - The mismatch rows run at tt, ss_cold and ff_cold, and each mixer device
        has W*L of 4 um^2 or more.
      - mismatch bench at tt, ss_cold and ff_cold
+     - met at tt (3 sigma 49 mV); cold corners listed in pending where missed
    * - DR-6
      - A transient started from the plain operating point leaves every gate
        b*vdd/2 from its running level, which reads the gain high.
@@ -68,6 +74,7 @@ The findings of the first review are listed in the following table.
        refuses a record whose half-window gains differ by more than 0.1 dB.
      - tests of the post step (a growing and a settling record are refused);
        conversion and mismatch benches
+     - met: tests pass, and every transient is checked
    * - DR-7
      - Four powers around -18 dBm do not reach the 1 dB point of a -12 dBm
        design.
@@ -75,6 +82,7 @@ The findings of the first review are listed in the following table.
      - RF is stepped from -24 dBm in 3 dB steps, and a run with no bracketing
        pair fails.
      - compression bench; tests with a known P1dB and with no bracket
+     - met at four corners; ss_cold has no bracket (pending)
    * - DR-8
      - The sense tap adds a 200 MHz pole that takes the phase margin to about
        35 degrees.
@@ -82,6 +90,7 @@ The findings of the first review are listed in the following table.
      - Each upper divider resistor is bypassed by a MIM in the divider ratio,
        and the crossover is set at ss_cold.
      - stability bench at every corner
+     - 72 to 75 degrees where measured; ss_cold pending
    * - DR-9
      - A loop whose OTA is off balances at picoamperes and shows a kilohertz
        crossover with 90 degrees of margin.
@@ -89,6 +98,7 @@ The findings of the first review are listed in the following table.
      - The stability bench runs at the frozen-LO point and prints ugb_mhz,
        held to a floor by a project row.
      - cm_crossover row
+     - 41 to 72 MHz where measured; ss_cold pending
    * - DR-10
      - Four corners and 60 samples need about 250 CPU minutes, and the gain
        bench drove RF at 2.46 GHz.
@@ -96,6 +106,7 @@ The findings of the first review are listed in the following table.
      - Settled starts shorten each transient, compression is one stepped run,
        and RF is 2.44 GHz with LO at 2.42 GHz.
      - the CI time recorded in the README
+     - recorded in the README
    * - DR-11
      - With en low the outputs push current into the filter model, and a
        restart by en was never run.
@@ -103,6 +114,7 @@ The findings of the first review are listed in the following table.
      - The power-down figure is taken with the filter model powered down, and
        the startup bench takes en low and high again at full vdd.
      - startup bench at every corner; power_down_current row
+     - met at four corners; 12.5 uA at ff_hot (pending)
    * - DR-12
      - At ss_cold the beta multiplier's PMOS diode needs about 1.05 V, and the
        LO buffers switch slowly because Vtn + abs(Vtp) exceeds 1.4 V.
@@ -110,6 +122,7 @@ The findings of the first review are listed in the following table.
      - One gate-source voltage stacks in each bias branch, and LO edges of 50
        to 70 ps are budgeted.
      - startup and conversion benches at ss_cold, with lo_edge_ps printed
+     - bias starts at every corner; LO edge printed, gate swing short at ss (pending)
 
 1.2 Second review
 -----------------
@@ -119,13 +132,14 @@ held for the plan as written.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 30 26
+   :widths: 6 26 7 26 21 14
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - R2-1
      - A bias path that conducts more one way than the other rectifies the
        gate swing and pulls the gate mean down by up to 0.16 V at ss_cold. A
@@ -136,6 +150,7 @@ held for the plan as written.
        gate mean at which the cycle-average bias-path current is zero.
      - gate_bias bench and the rows gate_bias_shift (every corner) and
        gate_bias_shift_mismatch (20 samples), each within 10 mV
+     - met at tt, ss_hot, ff_hot and ff_cold nominal; mismatch missed at ff_cold and ss_cold not measured (pending)
    * - R2-2
      - No figure checks the 0.55 V common mode, and at 1.98 V the OTA output
        may not rise far enough to cut the bleeders, lifting the outputs by
@@ -143,6 +158,7 @@ held for the plan as written.
      - major
      - The conversion bench prints each channel's output common mode.
      - output_common_mode row, 0.50 to 0.60 V at every corner
+     - met at every corner but ss_cold (pending)
    * - R2-3
      - Compression referred to the -24 dBm step reads a -19 dBm design as
        about -18 dBm, because that step is already compressed.
@@ -150,3 +166,4 @@ held for the plan as written.
      - The 1 dB drop is referred to the gain at -40 dBm, the first step of the
        same transient.
      - compression bench; test of a design already 0.3 dB down at -24 dBm
+     - met: reference at -40 dBm, refused otherwise
