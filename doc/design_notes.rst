@@ -7,7 +7,8 @@
 
 Each failure met while the first cut of the whole circuit was built is kept
 here with its cause and fix. Figures are from schematic simulation at the
-corner named. Failures that are still open also stand in signoff/pending.
+corner named, in development decks or in single-bench runs of the project's
+benches. Failures that are still open also stand in signoff/pending.
 
 1.1 Mixer core
 --------------
@@ -46,7 +47,7 @@ fanout of 3, gave a gate swing of 0.15 V at ss_cold. A p/n ratio near 4 and a
 
 *Buffer swing after the coupler resize.* With C_LO scaled for the W=8 gate,
 each buffer drives about 80 fF, and the gate swing at ss_hot fell to 0.08 V,
-so the gain there is below 0 dB. This is open.
+so the gain there is 2.2 dB. This is open.
 
 *Raw vector names.* ngspice renames vectors by their type when it writes a
 raw file, so the gate bias bench sets the type of its offset and current
@@ -81,7 +82,7 @@ at tt is 72 degrees at a 52 MHz crossover.
 *Bias current at ss_cold.* The beta multiplier's reference falls from 16 uA at
 tt to 8 uA at ss_cold, and the replica current with it, so the mixer devices
 carry less than R_L alone. The bleeders turn off, the CM loop loses its gain
-and the outputs rise to about 1.19 V. This is open.
+and the outputs rise to about 1.17 V. This is open.
 
 1.4 Benches and measurement
 ---------------------------

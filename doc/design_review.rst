@@ -8,8 +8,8 @@
 The plan was reviewed before design work by reviewers who had no part in it and
 who were given only the requirements and the plan. Each finding below was shown
 with a concrete failing case. The plan was then changed, and the test or run
-named in the last column covers the fix. Status gives the state of that run in
-the current design.
+named in the last column covers the fix. Status gives the result of that run in
+the sign-off run recorded in the README, on the schematic.
 
 1.1 First review
 ----------------
@@ -65,7 +65,8 @@ The findings of the first review are listed in the following table.
      - The mismatch rows run at tt, ss_cold and ff_cold, and each mixer device
        has W*L of 4 um^2 or more.
      - mismatch bench at tt, ss_cold and ff_cold
-     - met at tt (3 sigma 49 mV); cold corners listed in pending where missed
+     - met at tt and ff_cold (3 sigma within 50 mV); not measured at ss_cold
+       (pending)
    * - DR-6
      - A transient started from the plain operating point leaves every gate
        b*vdd/2 from its running level, which reads the gain high.

@@ -58,7 +58,46 @@ The ports of farlow_mixer are listed in the following table.
 
 ## 3 Results
 
-RESULTS_TABLE
+The figures below come from the sign-off run of CI on commit 186e019 (`signoff
+run signoff/farlow.toml`, verdict SIGNOFF OPEN), all simulated on the
+schematic with estimated wire loads. No block is drawn yet, so no figure comes
+from an extracted layout, and the Verilog-A model is not built yet. The
+specification's rows are listed first, followed by the project's own rows.
+
+| Row | Limit | tt | Other corners | Status |
+|---|---|---|---|---|
+| Conversion gain, whole circuit at tt | 8 dB min | 10.31 dB | | met |
+| Conversion gain, every corner | 8 dB min | 10.31 dB | 3.15 (ss_cold), 2.19 (ss_hot), 6.67 (ff_hot), 10.57 (ff_cold) | missed, pending |
+| Quadrature, Q against I | 85 to 95 deg | 89.99 deg | 89.98 to 90.00 | met |
+| Input P1dB | -18 dBm min | -9.28 dBm | -12.39 (ss_hot), -9.99 (ff_hot), -8.60 (ff_cold), none found up to -3 dBm (ss_cold) | not measured at ss_cold, pending |
+| DSB noise figure, estimate | 18 dB max | 23.3 dB | 29.9 (ss_cold), 31.9 (ss_hot), 24.4 (ff_hot), 22.1 (ff_cold) | missed, pending |
+| I/Q gain mismatch, 3 sigma of 20 | 0.6 dB max | -0.32 to 0.27 dB | -0.27 to 0.24 (ff_cold); 15 of 20 ss_cold samples unsettled | not measured at ss_cold, pending |
+| I offset, 3 sigma of 20 | 100 mV max | -37 to 29 mV | -33 to 31 (ff_cold); ss_cold as above | not measured at ss_cold, pending |
+| Q offset, 3 sigma of 20 | 100 mV max | -49 to 46 mV | -50 to 45 (ff_cold); ss_cold as above | not measured at ss_cold, pending |
+| CM loop phase margin | 50 deg min | 72.1 deg | 73.6 (ss_hot), 74.6 (ff_hot), 74.6 (ff_cold); loop gain under 20 dB at ss_cold | not measured at ss_cold, pending |
+| Supply current at tt | 10 mA max | 8.39 mA (LO buffers 5.44 mA) | | met |
+| Bias start-up current | 5 uA min | 15.8 uA | 8.3 to 24.3 | met |
+| Model agreement | 1 dB max | | | model not built, pending |
+| IIP3 on the model (stretch) | -8 dBm min | | | model not built |
+| Gain at 1.4 V (stretch) | 11 dB min | 9.11 dB | 2.19 to 8.71 | missed, printed |
+| Output common mode | 0.50 to 0.60 V | 0.537 V | 0.546 to 0.552, 1.167 (ss_cold) | missed at ss_cold, pending |
+| CM loop crossover | 10 MHz min | 52.0 MHz | 41.2 to 71.7; ss_cold as above | not measured at ss_cold, pending |
+| Power-down current | 10 uA max | 0.018 uA | 12.45 (ff_hot), under 0.1 elsewhere | missed at ff_hot, pending |
+| Gate bias shift | 10 mV max | 0.003 mV | within 0.8; under the simulator's floor at ss_cold | not measured at ss_cold, pending |
+| Gate bias shift, 3 sigma of 20 | 10 mV max | -7.7 to 6.8 mV | -13.7 to 10.8 (ff_cold); ss_cold as above | missed, pending |
+
+The same run gave an LO edge (20 to 80%) at a mixer gate of 42 ps and a gate
+swing of 0.42 V peak to peak at tt, against 59 ps and 0.15 V at ss_cold. The
+noise estimate at tt puts 0.0002% of the circuit's noise in the eight gate
+bias paths. The whole CI run, from the build to the verdict, took 21 minutes
+on 8 cores.
+
+Every miss stands in signoff/pending with its figure and cause. Most come
+from two first-cut faults at the slow corners: the beta multiplier's current
+falls to half at ss_cold, which starves the mixer and the CM loop, and the LO
+buffers give too little gate swing at 1.4 V on the slow process. The noise
+figure misses at every corner, because the mixer devices' own thermal and
+flicker noise at 20 MHz dominate.
 
 ## 4 Use
 
