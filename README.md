@@ -90,7 +90,10 @@ The same run gave an LO edge (20 to 80%) at a mixer gate of 42 ps and a gate
 swing of 0.42 V peak to peak at tt, against 59 ps and 0.15 V at ss_cold. The
 noise estimate at tt puts 0.0002% of the circuit's noise in the eight gate
 bias paths. The whole CI run, from the build to the verdict, took 21 minutes
-on 8 cores.
+on 8 cores. In that run one conversion transient took 76 s of wall time, one
+mismatch sample 101 s, the noise bench 46 s and the compression bench 467 s,
+which is twice its plan of 4 minutes because its nine 55 ns steps make a
+530 ns transient.
 
 Every miss stands in signoff/pending with its figure and cause. Most come
 from two first-cut faults at the slow corners: the beta multiplier's current
