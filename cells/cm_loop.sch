@@ -126,5 +126,6 @@ C {devices/lab_pin.sym} 560 420 0 0 {name=l66 lab=en}
 C {devices/lab_pin.sym} 600 390 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 600 420 0 1 {name=l68 lab=vdd}
 T {bleeders off in power-down} 640 460 0 0 0.15 0.15 {}
-T {Highest OTA output at ff_cold (1.98 V, -40 C) is 1.33 V with the tail at 1.37 V,
-so each bleeder falls below 0.1 uA there.} -400 900 0 0 0.2 0.2 {}
+T {Highest OTA output at ff_cold (1.98 V, -40 C) was 1.33 V with the tail at 1.37 V,
+so each bleeder falls below 0.1 uA there (development deck, 27 uA tail). The
+sign-off run holds the output common mode at 0.552 V at ff_cold with the 80 uA tail.} -400 900 0 0 0.2 0.2 {}
