@@ -22,8 +22,10 @@
 * ------------------------------------------------------------------------------
 v_vdd   vdd     0  {vdd}
 v_vss   vss     0  0
-v_en    en      0  {vdd}
-v_ref   vref_cm 0  0.55
+v_en    en_src   0  {vdd}
+r_en    en_src   en       1k
+v_ref   vref_src 0  0.55
+r_ref   vref_src vref_cm  1k
 
 * ------------------------------------------------------------------------------
 * RF source, -40 dBm available

@@ -11,8 +11,10 @@
 .param b_lo = 0.25
 
 vdd     vdd     0 {vdd}
-ven     en      0 {vdd}
-vref    vref_cm 0 0.55
+ven     en_src   0 {vdd}
+ren     en_src   en      1k
+vref    vref_src 0 0.55
+rref    vref_src vref_cm 1k
 
 xlna    rf emf lna_model
 vrf     emf 0 0

@@ -11,8 +11,10 @@
 * Supply ramps in 1 us with en following it. en is low from 5 us to 25 us,
 * long enough for the AC-coupled mixer gates to discharge through R_G.
 vdd  vdd 0 pwl(0 0 1u {vdd})
-ven  en  0 pwl(0 0 1u {vdd} 5u {vdd} 5.01u 0 25u 0 25.01u {vdd})
-vref vref_cm 0 0.55
+ven  en_src 0 pwl(0 0 1u {vdd} 5u {vdd} 5.01u 0 25u 0 25.01u {vdd})
+ren  en_src en 1k
+vref vref_src 0 0.55
+rref vref_src vref_cm 1k
 
 xlna rf emf lna_model
 vrf  emf 0 0

@@ -93,7 +93,10 @@ bias paths. The whole CI run, from the build to the verdict, took 21 minutes
 on 8 cores. In that run one conversion transient took 76 s of wall time, one
 mismatch sample 101 s, the noise bench 46 s and the compression bench 467 s,
 which is twice its plan of 4 minutes because its nine 55 ns steps make a
-530 ns transient.
+530 ns transient. After that run the startup, noise and stability benches took
+en and vref_cm through 1 kohm as the other benches do. Rerun at every corner
+with signoff sim, their rows kept the same status and the noise estimate moved
+by 0.05 dB at most.
 
 Every miss stands in signoff/pending with its figure and cause. Most come
 from two first-cut faults at the slow corners: the beta multiplier's current
