@@ -1,186 +1,163 @@
+* farlow-mixer DSB noise figure estimate, gates frozen at phases of one LO period
 * ==============================================================================
-* noise.sp  DSB noise figure estimate with the LO frozen
+* noise.sp  DSB noise figure estimate from frozen LO phases
 * ==============================================================================
-
-* ngspice has no periodic noise analysis, so the noise figure is an estimate.
-* The LO is frozen in each of its two states, and .noise gives the differential
-* I output PSD at 20 MHz in each, less the part of the 50 ohm source, which a
-* frozen LO passes at the IF unconverted. A square LO spends half of each cycle
-* in each state, so the circuit's noise is the mean of the two PSDs. The source
-* noise is DSB: 4kT*50 ohm at both sidebands, each through the conversion gain
-* from the source EMF, which the transient at the end measures.
 
 .include fixtures.spice
+.include rig.spice
 
-.param b        = 0.25
-.param swing    = {b*vdd/2}
-.param emf_amp  = {sqrt(8*50*1e-3*10**(-40/10))}
-.param lo_period = 413.2231p
+.param rf_emf={sqrt(8*50*1e-3*10**(-40/10))}
+.param phases=16
+.csparam phases={phases}
 
-* ------------------------------------------------------------------------------
-* Supplies and reference
-* ------------------------------------------------------------------------------
-v_vdd   vdd     0  {vdd}
-v_vss   vss     0  0
-v_en    en_src   0  {vdd}
-r_en    en_src   en       1k
-v_ref   vref_src 0  0.55
-r_ref   vref_src vref_cm  1k
+v_emf  emf 0 dc 0 ac 1 sin(0 {rf_emf} 2.44g)
 
 * ------------------------------------------------------------------------------
-* RF source, -40 dBm available
+* Frozen levels
 * ------------------------------------------------------------------------------
-v_emf   emf 0 dc 0 ac 1 sin(0 {emf_amp} 2.44g)
-xlna    rf emf lna_model
+* Each gate is held at its level at the phase, and each slow node (outputs,
+* vb_mix, CM loop control) at its mean, through a 10 H choke, which is
+* 1.26 Gohm at 20 MHz and leaves the circuit's own impedances in charge at the
+* IF. The switches are open in the transient and closed for the .noise runs,
+* so the chokes carry no current while the LO runs.
+v_hold  hold 0 dc 0
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
-* ------------------------------------------------------------------------------
-* LO phases
-* ------------------------------------------------------------------------------
-xlo_0   lo_0   lo_source delay=0               start=0
-xlo_90  lo_90  lo_source delay={lo_period/4}   start=0
-xlo_180 lo_180 lo_source delay=0               start=1
-xlo_270 lo_270 lo_source delay={lo_period/4}   start=1
+v_ia1  level_ia1  0 dc 0
+v_ia2  level_ia2  0 dc 0
+v_ib1  level_ib1  0 dc 0
+v_ib2  level_ib2  0 dc 0
+v_qa1  level_qa1  0 dc 0
+v_qa2  level_qa2  0 dc 0
+v_qb1  level_qb1  0 dc 0
+v_qb2  level_qb2  0 dc 0
+v_ip   level_ip   0 dc 0
+v_in   level_in   0 dc 0
+v_qp   level_qp   0 dc 0
+v_qn   level_qn   0 dc 0
+v_vb   level_vb   0 dc 0
+v_cmi  level_cmi  0 dc 0
+v_cmq  level_cmq  0 dc 0
 
-* ------------------------------------------------------------------------------
-* Device under test and filter load
-* ------------------------------------------------------------------------------
-xdut    vdd vss en rf lo_0 lo_90 lo_180 lo_270 vref_cm bb_ip bb_in bb_qp bb_qn farlow_mixer
-xbbf_i  bb_ip bb_in en bbf_model
-xbbf_q  bb_qp bb_qn en bbf_model
+s_ia1  level_ia1  choke_ia1  hold 0 hold_switch
+s_ia2  level_ia2  choke_ia2  hold 0 hold_switch
+s_ib1  level_ib1  choke_ib1  hold 0 hold_switch
+s_ib2  level_ib2  choke_ib2  hold 0 hold_switch
+s_qa1  level_qa1  choke_qa1  hold 0 hold_switch
+s_qa2  level_qa2  choke_qa2  hold 0 hold_switch
+s_qb1  level_qb1  choke_qb1  hold 0 hold_switch
+s_qb2  level_qb2  choke_qb2  hold 0 hold_switch
+s_ip   level_ip   choke_ip   hold 0 hold_switch
+s_in   level_in   choke_in   hold 0 hold_switch
+s_qp   level_qp   choke_qp   hold 0 hold_switch
+s_qn   level_qn   choke_qn   hold 0 hold_switch
+s_vb   level_vb   choke_vb   hold 0 hold_switch
+s_cmi  level_cmi  choke_cmi  hold 0 hold_switch
+s_cmq  level_cmq  choke_cmq  hold 0 hold_switch
 
-* ------------------------------------------------------------------------------
-* Frozen gate levels
-* ------------------------------------------------------------------------------
-* Each gate is held at vb_mix plus or minus swing by a 10 H choke from a source
-* that follows vb_mix. The choke is noiseless and is 1.3 Gohm at 20 MHz, far
-* above R_G. v_state (+1 or -1) selects the state. It is set to 0 before the
-* transient, where each source follows its gate's LO instead, so that the
-* operating point has every gate at its LO-running level, as the settling
-* switches set it, with no current in the chokes.
-v_state state 0 dc 0
-b_ia1   hold_ia1 0 v = v(xdut.vb_mix) + v(state)*swing
-+         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_ip)/vdd - 1)
-b_ia2   hold_ia2 0 v = v(xdut.vb_mix) - v(state)*swing
-+         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_in)/vdd - 1)
-b_ib1   hold_ib1 0 v = v(xdut.vb_mix) - v(state)*swing
-+         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_in)/vdd - 1)
-b_ib2   hold_ib2 0 v = v(xdut.vb_mix) + v(state)*swing
-+         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_ip)/vdd - 1)
-b_qa1   hold_qa1 0 v = v(xdut.vb_mix) + v(state)*swing
-+         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_qp)/vdd - 1)
-b_qa2   hold_qa2 0 v = v(xdut.vb_mix) - v(state)*swing
-+         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_qn)/vdd - 1)
-b_qb1   hold_qb1 0 v = v(xdut.vb_mix) - v(state)*swing
-+         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_qn)/vdd - 1)
-b_qb2   hold_qb2 0 v = v(xdut.vb_mix) + v(state)*swing
-+         + (1 - abs(v(state)))*swing*(2*v(xdut.lo_qp)/vdd - 1)
-l_ia1   hold_ia1 xdut.gia1 10
-l_ia2   hold_ia2 xdut.gia2 10
-l_ib1   hold_ib1 xdut.gib1 10
-l_ib2   hold_ib2 xdut.gib2 10
-l_qa1   hold_qa1 xdut.gqa1 10
-l_qa2   hold_qa2 xdut.gqa2 10
-l_qb1   hold_qb1 xdut.gqb1 10
-l_qb2   hold_qb2 xdut.gqb2 10
-
-* ------------------------------------------------------------------------------
-* Start of the transient
-* ------------------------------------------------------------------------------
-* The settling switches put every gate at its LO-running level in the
-* operating point, so the loops start balanced. The DC value keeps the
-* switches open in the .noise operating points.
-v_settle settle 0 dc 0 pwl(0 2 1n 2 2n 1 20n 1 20.1n 0)
-xset_ia1 xdut.gia1 xdut.lo_ip xdut.vb_mix settle gate_settle swing={swing}
-xset_ia2 xdut.gia2 xdut.lo_in xdut.vb_mix settle gate_settle swing={swing}
-xset_ib1 xdut.gib1 xdut.lo_in xdut.vb_mix settle gate_settle swing={swing}
-xset_ib2 xdut.gib2 xdut.lo_ip xdut.vb_mix settle gate_settle swing={swing}
-xset_qa1 xdut.gqa1 xdut.lo_qp xdut.vb_mix settle gate_settle swing={swing}
-xset_qa2 xdut.gqa2 xdut.lo_qn xdut.vb_mix settle gate_settle swing={swing}
-xset_qb1 xdut.gqb1 xdut.lo_qn xdut.vb_mix settle gate_settle swing={swing}
-xset_qb2 xdut.gqb2 xdut.lo_qp xdut.vb_mix settle gate_settle swing={swing}
+l_ia1  choke_ia1  xdut.gia1  10
+l_ia2  choke_ia2  xdut.gia2  10
+l_ib1  choke_ib1  xdut.gib1  10
+l_ib2  choke_ib2  xdut.gib2  10
+l_qa1  choke_qa1  xdut.gqa1  10
+l_qa2  choke_qa2  xdut.gqa2  10
+l_qb1  choke_qb1  xdut.gqb1  10
+l_qb2  choke_qb2  xdut.gqb2  10
+l_ip   choke_ip   bb_ip      10
+l_in   choke_in   bb_in      10
+l_qp   choke_qp   bb_qp      10
+l_qn   choke_qn   bb_qn      10
+l_vb   choke_vb   xdut.vb_mix       10
+l_cmi  choke_cmi  xdut.xcm_i.gate   10
+l_cmq  choke_cmq  xdut.xcm_q.gate   10
 
 .control
 set num_threads=1
-set gates = ( ia1 ia2 ib1 ib2 qa1 qa2 qb1 qb2 )
-
-* R_G devices of one gate_coupler, named as in its netlist
-set rg_prefix  = onoise.m
-set rg_devices = ( xma1 xma2 xma3 xma4 xma5 xma6 xma7 xma8 xmb1 xmb2 xmb3 xmb4 xmb5 xmb6 xmb7 xmb8 )
-set rg_model   = msky130_fd_pr__pfet_01v8
-
-op
-let supply = v(vdd)
-set supply = $&supply
 
 * ------------------------------------------------------------------------------
-* State 1: lo_0 and lo_90 high
+* LO running, gain from the EMF and the levels of one LO period
 * ------------------------------------------------------------------------------
-alter v_state dc = 1
-alter v.xlo_0.v_lo   dc = $supply
-alter v.xlo_90.v_lo  dc = $supply
-alter v.xlo_180.v_lo dc = 0
-alter v.xlo_270.v_lo dc = 0
-noise v(bb_ip,bb_in) v_emf lin 1 20meg 20meg 1
-let noise_i_state1 = onoise_spectrum^2 - onoise_r.xlna.r_source^2
-let rg_sum = 0
-let rg_found = 0
-let rg_count = 0
+save v(rf) v(emf) v(vdd) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(lo_0) v(lo_90)
++    v(xdut.vb_mix) v(xdut.xcm_i.gate) v(xdut.xcm_q.gate)
++    v(xdut.gia1) v(xdut.gia2) v(xdut.gib1) v(xdut.gib2) v(xdut.gqa1) v(xdut.gqa2) v(xdut.gqb1) v(xdut.gqb2)
+tran 2p 90n
+write noise.raw v(rf) v(emf) v(bb_ip) v(bb_in)
+set run = $curplot
+
+* The last whole LO period before 90 ns starts on a rising edge of lo_0.
+let supply = v(vdd)[0]
+let first  = floor(90e-9 / lo_period - 1) * lo_period
+let count  = phases
+set gates   = ( ia1 ia2 ib1 ib2 qa1 qa2 qb1 qb2 )
+set outputs = ( ip in qp qn )
+set slow    = ( ip in qp qn vb cmi cmq )
 foreach gate $gates
-  foreach device $rg_devices
-    let rg_count = rg_count + 1
-    let rg_part = 0
-    let rg_part = {$rg_prefix}.xdut.xgate_{$gate}.{$device}.{$rg_model}^2
-    if rg_part > 0
-      let rg_sum = rg_sum + rg_part
-      let rg_found = rg_found + 1
-    end
+  let at_{$gate} = vector(count)
+end
+let at_lo_0  = vector(count)
+let at_lo_90 = vector(count)
+let phase = 0
+while phase < count
+  let moment = first + phase * lo_period / count
+  foreach gate $gates
+    meas tran level find v(xdut.g{$gate}) at=$&moment
+    let at_{$gate}[phase] = level
   end
+  meas tran level find v(lo_0) at=$&moment
+  let at_lo_0[phase] = level
+  meas tran level find v(lo_90) at=$&moment
+  let at_lo_90[phase] = level
+  let phase = phase + 1
 end
-if rg_found = rg_count
-  let rg_i_state1 = rg_sum
-  print noise_i_state1 rg_i_state1
-else
-  echo "Error: the R_G paths gave $&rg_found noise sources, not $&rg_count"
+foreach output $outputs
+  meas tran mean_{$output} avg v(bb_{$output}) from=40n to=90n
 end
+meas tran mean_vb  avg v(xdut.vb_mix)     from=40n to=90n
+meas tran mean_cmi avg v(xdut.xcm_i.gate) from=40n to=90n
+meas tran mean_cmq avg v(xdut.xcm_q.gate) from=40n to=90n
 
-* ------------------------------------------------------------------------------
-* State 2: lo_180 and lo_270 high
-* ------------------------------------------------------------------------------
-alter v_state dc = -1
-alter v.xlo_0.v_lo   dc = 0
-alter v.xlo_90.v_lo  dc = 0
-alter v.xlo_180.v_lo dc = $supply
-alter v.xlo_270.v_lo dc = $supply
-noise v(bb_ip,bb_in) v_emf lin 1 20meg 20meg 1
-let noise_i_state2 = onoise_spectrum^2 - onoise_r.xlna.r_source^2
-let rg_sum = 0
-let rg_found = 0
-let rg_count = 0
+setplot new
+set levels = $curplot
+let phase = vector(phases)
 foreach gate $gates
-  foreach device $rg_devices
-    let rg_count = rg_count + 1
-    let rg_part = 0
-    let rg_part = {$rg_prefix}.xdut.xgate_{$gate}.{$device}.{$rg_model}^2
-    if rg_part > 0
-      let rg_sum = rg_sum + rg_part
-      let rg_found = rg_found + 1
-    end
-  end
+  let gate_{$gate} = {$run}.at_{$gate}
 end
-if rg_found = rg_count
-  let rg_i_state2 = rg_sum
-  print noise_i_state2 rg_i_state2
-else
-  echo "Error: the R_G paths gave $&rg_found noise sources, not $&rg_count"
-end
+let lo_0  = {$run}.at_lo_0
+let lo_90 = {$run}.at_lo_90
+write noise_levels.raw phase gate_ia1 gate_ia2 gate_ib1 gate_ib2 gate_qa1 gate_qa2 gate_qb1 gate_qb2 lo_0 lo_90
 
 * ------------------------------------------------------------------------------
-* Conversion gain from the EMF, LO running
+* One .noise run a phase, gates and outputs frozen
 * ------------------------------------------------------------------------------
-alter v_state dc = 0
-save v(rf) v(bb_ip) v(bb_in) v(emf)
-tran 2p 90n 0 5p
-write noise.raw v(rf) v(bb_ip) v(bb_in) v(emf)
+setplot $run
+delete all
+alter v_hold dc = 1
+foreach node $slow
+  let level = mean_{$node}
+  alter v_{$node} dc = $&level
+end
+let phase = 0
+while phase < count
+  setplot $run
+  foreach gate $gates
+    let level = at_{$gate}[phase]
+    alter v_{$gate} dc = $&level
+  end
+  let high = supply * (at_lo_0[phase] gt supply / 2)
+  let low  = supply - high
+  alter v.xlo0.v_lo   dc = $&high
+  alter v.xlo180.v_lo dc = $&low
+  let high = supply * (at_lo_90[phase] gt supply / 2)
+  let low  = supply - high
+  alter v.xlo90.v_lo  dc = $&high
+  alter v.xlo270.v_lo dc = $&low
+  let number = phase
+  set suffix = "$&number"
+  noise v(bb_ip,bb_in) v_emf lin 1 20meg 20meg 1
+  write noise_phase_{$suffix}.raw
+  setplot $run
+  let phase = phase + 1
+end
 .endc
 
 .end

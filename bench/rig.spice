@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .param lo_period=413.2231p
+.csparam lo_period={lo_period}
 
 * ------------------------------------------------------------------------------
 * Supplies and pins
@@ -32,8 +33,10 @@ xbbq   bb_qp bb_qn en bbf_model
 * ------------------------------------------------------------------------------
 * Gate settling, first 20 ns, from the LO-running levels
 * ------------------------------------------------------------------------------
+* The DC value of 0 keeps the switches open in a plain operating point, such
+* as that of a .noise run, while a transient starts from the value at t = 0.
 .param settle_swing={0.25*vdd/2}
-vsettle settle 0 pwl(0 2 1n 2 2n 1 20n 1 20.1n 0)
+vsettle settle 0 dc 0 pwl(0 2 1n 2 2n 1 20n 1 20.1n 0)
 xsia1  xdut.gia1 xdut.lo_ip xdut.vb_mix settle gate_settle swing={settle_swing}
 xsia2  xdut.gia2 xdut.lo_in xdut.vb_mix settle gate_settle swing={settle_swing}
 xsib1  xdut.gib1 xdut.lo_in xdut.vb_mix settle gate_settle swing={settle_swing}

@@ -160,19 +160,41 @@ def mismatch(folder):
     emit("iq_phase_deg", iq.quadrature_deg(tone_i, tone_q) - 90)
 
 
+def noise_phases(folder):
+    """Output density of each noise source at each frozen phase, and the pair-A gate levels."""
+    levels = raw.read_plot(folder / "noise_levels.raw")
+    count = len(levels)
+    phases = []
+    for index in range(count):
+        plot = raw.read_plot(folder / f"noise_phase_{index}.raw", "noise")
+        values = {name: float(abs(plot[name][0])) ** 2 for name in noise.leaves(plot.names)}
+        total = float(abs(plot["onoise_spectrum"][0])) ** 2
+        if abs(sum(values.values()) / total - 1) > 0.01:
+            raise MeasurementError(f"at phase {index} the noise sources add up to "
+                                   f"{sum(values.values()) / total:.4f} of the output noise")
+        phases.append(values)
+
+    # an operating point that went astray shows as one phase far from the rest
+    totals = np.array([sum(phase.values()) for phase in phases])
+    if np.any(totals > 4 * np.median(totals)) or np.any(totals < np.median(totals) / 4):
+        raise MeasurementError(f"the output noise of the phases spans {totals.min():.3g} to {totals.max():.3g} "
+                               f"V^2/Hz, more than a factor of 4 from their median")
+    return phases, levels["gate_ia1"].real
+
+
 def noise_bench(folder):
     plot = raw.read_plot(folder / "noise.raw", "tran")
-    printed = printed_values(folder / "run.log")
-    wanted = ["noise_i_state1", "noise_i_state2", "rg_i_state1", "rg_i_state2"]
-    if missing := [name for name in wanted if name not in printed]:
-        raise MeasurementError(f"the run log lacks {', '.join(missing)}")
-
     emf = tone.tone(plot.scale, plot["v(emf)"], RF_HZ, CONVERSION_START)
     tone_i = channel(plot, "v(bb_ip)", "v(bb_in)", CONVERSION_START, label="I channel")
-    states = [printed["noise_i_state1"], printed["noise_i_state2"]]
-    emit("nf_dsb_db", noise.nf_dsb_db(states, abs(tone_i / emf)))
-    emit("rg_share_pct", 100 * noise.share([printed["rg_i_state1"], printed["rg_i_state2"]], states))
+    phases, gate_levels = noise_phases(folder)
+
+    figure, two_state, shares = noise.estimate(phases, abs(tone_i / emf), noise.lo_states(gate_levels))
+    emit("nf_dsb_db", figure)
+    emit("nf_two_state_db", two_state)
+    for group, part in shares.items():
+        emit(f"share_{group}_pct", 100 * part)
     emit("source_gain_db", tone.db(tone_i / emf))
+    emit("noise_phases", len(phases))
 
 
 def gate_bias_bench(folder):
