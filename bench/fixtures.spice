@@ -43,10 +43,11 @@ r_lo  src out 100
 * is above 0.5 V. With control at 2 V (the operating point) the target is the
 * gate's LO-running level, vb_mix - swing or vb_mix + swing as its LO stands,
 * so the loops start near their running state. With control at 1 V the target
-* is vb_mix alone, so the gate mean settles to vb_mix in a few ns whatever the
-* LO duty cycle. The switch is open (1e15 ohm) for the rest of the run.
-.subckt gate_settle gate lo vb control params: swing=0.225
-b_target target 0 v = v(vb) + swing*(2*v(lo)/vdd - 1)*max(v(control) - 1, 0)
+* is vb_mix plus the gate's own shift, so the gate mean settles there in a few
+* ns whatever the LO duty cycle. The switch is open (1e15 ohm) for the rest of
+* the run.
+.subckt gate_settle gate lo vb shift control params: swing=0.225
+b_target target 0 v = v(vb) + v(shift) + swing*(2*v(lo)/vdd - 1)*max(v(control) - 1, 0)
 s_settle gate target control 0 settle_switch
 .model settle_switch sw vt=0.5 vh=0.1 ron=5k roff=1e15
 .ends

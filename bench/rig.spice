@@ -37,12 +37,23 @@ xbbq   bb_qp bb_qn en bbf_model
 * as that of a .noise run, while a transient starts from the value at t = 0.
 .param settle_swing={0.25*vdd/2}
 vsettle settle 0 dc 0 pwl(0 2 1n 2 2n 1 20n 1 20.1n 0)
-xsia1  xdut.gia1 xdut.lo_ip xdut.vb_mix settle gate_settle swing={settle_swing}
-xsia2  xdut.gia2 xdut.lo_in xdut.vb_mix settle gate_settle swing={settle_swing}
-xsib1  xdut.gib1 xdut.lo_in xdut.vb_mix settle gate_settle swing={settle_swing}
-xsib2  xdut.gib2 xdut.lo_ip xdut.vb_mix settle gate_settle swing={settle_swing}
-xsqa1  xdut.gqa1 xdut.lo_qp xdut.vb_mix settle gate_settle swing={settle_swing}
-xsqa2  xdut.gqa2 xdut.lo_qn xdut.vb_mix settle gate_settle swing={settle_swing}
-xsqb1  xdut.gqb1 xdut.lo_qn xdut.vb_mix settle gate_settle swing={settle_swing}
-xsqb2  xdut.gqb2 xdut.lo_qp xdut.vb_mix settle gate_settle swing={settle_swing}
+
+* Each gate settles to vb_mix plus its own shift, 0 V unless a bench sets it.
+v_shift_ia1 shift_ia1 0 dc 0
+v_shift_ia2 shift_ia2 0 dc 0
+v_shift_ib1 shift_ib1 0 dc 0
+v_shift_ib2 shift_ib2 0 dc 0
+v_shift_qa1 shift_qa1 0 dc 0
+v_shift_qa2 shift_qa2 0 dc 0
+v_shift_qb1 shift_qb1 0 dc 0
+v_shift_qb2 shift_qb2 0 dc 0
+
+xsia1  xdut.gia1 xdut.lo_ip xdut.vb_mix shift_ia1 settle gate_settle swing={settle_swing}
+xsia2  xdut.gia2 xdut.lo_in xdut.vb_mix shift_ia2 settle gate_settle swing={settle_swing}
+xsib1  xdut.gib1 xdut.lo_in xdut.vb_mix shift_ib1 settle gate_settle swing={settle_swing}
+xsib2  xdut.gib2 xdut.lo_ip xdut.vb_mix shift_ib2 settle gate_settle swing={settle_swing}
+xsqa1  xdut.gqa1 xdut.lo_qp xdut.vb_mix shift_qa1 settle gate_settle swing={settle_swing}
+xsqa2  xdut.gqa2 xdut.lo_qn xdut.vb_mix shift_qa2 settle gate_settle swing={settle_swing}
+xsqb1  xdut.gqb1 xdut.lo_qn xdut.vb_mix shift_qb1 settle gate_settle swing={settle_swing}
+xsqb2  xdut.gqb2 xdut.lo_qp xdut.vb_mix shift_qb2 settle gate_settle swing={settle_swing}
 
