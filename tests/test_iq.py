@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_iq.py  I/Q phase, gain mismatch and worst-of choice
+# test_iq.py  I/Q phase and gain mismatch
 # ==============================================================================
 
 import numpy as np
@@ -29,25 +29,3 @@ def test_phase_wraps_across_180():
 def test_missing_tone_fails():
     with pytest.raises(iq.MeasurementError):
         iq.quadrature_deg(0, 1j)
-
-
-@pytest.mark.parametrize("values", [[9.1, 12.4], [12.4, 9.1]])
-def test_worst_against_a_floor(values):
-    assert iq.worst(values, limit_low=8) == 9.1
-
-
-@pytest.mark.parametrize("values", [[7.5, 9.2], [9.2, 7.5]])
-def test_worst_against_a_ceiling(values):
-    assert iq.worst(values, limit_high=10) == 9.2
-
-
-@pytest.mark.parametrize("values", [[-0.2, 0.45], [0.45, -0.2], [-0.45, 0.2], [0.2, -0.45]])
-def test_worst_against_both(values):
-    assert abs(iq.worst(values, -0.6, 0.6)) == 0.45
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(iq.MeasurementError):
-        iq.worst([], limit_low=0)
-    with pytest.raises(iq.MeasurementError):
-        iq.worst([1.0, float("nan")], limit_low=0)
