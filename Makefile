@@ -8,10 +8,13 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= $(PYTHON)
+
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all setup netlists test typical check clean
+.PHONY: all setup netlists layout layout-plot test typical check clean
 
 all: netlists
 
@@ -25,6 +28,20 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $* in the netlist"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: build/layout/mixer_core.gds
+
+build/layout/mixer_core.gds: layout/mixer_core.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl
+	@test -s $@ || { echo "$@: Magic wrote no layout"; exit 1; }
+
+layout-plot: build/layout/mixer_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/mixer_core.gds doc/mixer_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Checks

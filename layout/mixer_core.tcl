@@ -1,0 +1,328 @@
+# ==============================================================================
+# mixer_core.tcl  common-centroid I/Q mixer core layout
+# ==============================================================================
+
+file mkdir build/layout
+cd build/layout
+snap internal
+
+# ------------------------------------------------------------------------------
+# Drawing helpers, all in um
+# ------------------------------------------------------------------------------
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc place {cell x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+}
+
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# ------------------------------------------------------------------------------
+# Unit cells
+# ------------------------------------------------------------------------------
+# Two fingers of W 8 L 0.25, source, drain, source. The generator puts the two
+# gate contacts at opposite ends, so a poly bar joins the fingers at the top
+# and the gate is taken from the top contact only. The bottom contact's metal
+# is enlarged to the minimum area.
+cellname create mixer_unit
+load mixer_unit
+set params [sky130::sky130_fd_pr__nfet_01v8_defaults]
+dict set params w 8
+dict set params l 0.25
+dict set params nf 2
+dict set params guard 0
+sky130::sky130_fd_pr__nfet_01v8_draw $params
+rect poly -0.395 4.13 0.395 4.44
+rect metal1 -0.415 -4.48 -0.125 -4.16
+save mixer_unit
+
+# One quarter of R_L, L 10.75.
+cellname create load_segment
+load load_segment
+set params [sky130::sky130_fd_pr__res_high_po_5p73_defaults]
+dict set params l 10.75
+dict set params guard 0
+sky130::sky130_fd_pr__res_high_po_5p73_draw $params
+save load_segment
+
+cellname create mixer_core
+load mixer_core
+
+# ------------------------------------------------------------------------------
+# Transistor array
+# ------------------------------------------------------------------------------
+# Each row holds one unit of every device, mirrored about x = 0 with each
+# device's partner (A1 with A2, B1 with B2), and the rows are mirrored about
+# the array centre, so every device of I and Q has its centroid there.
+set rows {
+    {ia1 ib1 qa1 qb1 qb2 qa2 ib2 ia2}
+    {qa1 qb1 ia1 ib1 ib2 ia2 qb2 qa2}
+    {qa2 qb2 ia2 ib2 ib1 ia1 qb1 qa1}
+    {ia2 ib2 qa2 qb2 qb1 qa1 ib1 ia1}
+}
+set unit_pitch 2.0
+set row_pitch  17.0
+
+set drain_net {ia1 bb_ip ib1 bb_ip ia2 bb_in ib2 bb_in qa1 bb_qp qb1 bb_qp qa2 bb_qn qb2 bb_qn}
+
+# Tracks over the diffusion, rising from the row centre
+set track_y {bb_qn -3.0 bb_in -1.5 vss 0.0 bb_ip 1.5 bb_qp 3.0}
+
+# Gate tracks above each row
+set gate_order {ia1 ia2 ib1 ib2 qa1 qa2 qb1 qb2}
+set gate_track_base  5.2
+set gate_track_pitch 0.8
+set tap_y            11.7
+
+# Gate spines, A1/B1 nets on the left and their partners mirrored on the right
+set gate_spine_x {ia1 -11.0 ib1 -12.0 qa1 -13.0 qb1 -14.0 ia2 11.0 ib2 12.0 qa2 13.0 qb2 14.0}
+
+# Output lines come down from the loads
+set segment_pitch 7.0
+proc segment_x {index} {
+    global segment_pitch
+    return [expr {($index - 7.5) * $segment_pitch}]
+}
+set output_x [dict create bb_ip [segment_x 14] bb_in [segment_x 1] bb_qp [segment_x 12] bb_qn [segment_x 3]]
+
+# Ring, inner and outer edges
+set ring_left   [expr {[segment_x -1] - 5.0}]
+set ring_right  [expr {[segment_x 16] + 5.0}]
+set ring_bottom -7.0
+set ring_width  1.0
+
+set first_row_x [expr {-4.5 * $unit_pitch}]
+
+for {set row 0} {$row < 4} {incr row} {
+    set y0 [expr {$row * $row_pitch}]
+    set devices [lindex $rows $row]
+
+    # Units and end dummies
+    for {set column 0} {$column < 10} {incr column} {
+        set x [expr {$first_row_x + $column * $unit_pitch}]
+        place mixer_unit $x $y0
+        if {$column == 0 || $column == 9} {
+            foreach offset {-0.54 0.0 0.54} {
+                via1 [expr {$x + $offset}] $y0
+            }
+            rect metal1 [expr {$x + 0.125}] [expr {$y0 + 4.16}] [expr {$x + 0.655}] [expr {$y0 + 4.39}]
+            rect metal1 [expr {$x + 0.425}] [expr {$y0 + 3.9}]  [expr {$x + 0.655}] [expr {$y0 + 4.39}]
+            continue
+        }
+        set device [lindex $devices [expr {$column - 1}]]
+        set drain [dict get $drain_net $device]
+
+        # Sources to vss, drain to its output track
+        via1 [expr {$x - 0.54}] $y0
+        via1 [expr {$x + 0.54}] $y0
+        via1 $x [expr {$y0 + [dict get $track_y $drain]}]
+
+        # Gate riser to the device's gate track
+        set gate_index [lsearch $gate_order $device]
+        set gate_y [expr {$y0 + $gate_track_base + $gate_index * $gate_track_pitch}]
+        rect metal1 [expr {$x + 0.125}] [expr {$y0 + 4.16}] [expr {$x + 0.415}] $gate_y
+        via1 [expr {$x + 0.27}] $gate_y
+        set spine [dict get $gate_spine_x $device]
+        hwire metal2 $spine [expr {$x + 0.43}] $gate_y 0.4
+        via2 $spine $gate_y
+    }
+
+    # Output and vss tracks
+    set row_left  [expr {$first_row_x - 1.0}]
+    set row_right [expr {-$first_row_x + 1.0}]
+    foreach net {bb_ip bb_in bb_qp bb_qn} {
+        set y [expr {$y0 + [dict get $track_y $net]}]
+        set line [dict get $output_x $net]
+        if {$line < 0} {
+            hwire metal2 $line $row_right $y 0.4
+        } else {
+            hwire metal2 $row_left $line $y 0.4
+        }
+        via2 $line $y
+    }
+    hwire metal2 [expr {$ring_left + 0.5}] [expr {$ring_right - 0.5}] $y0 0.6
+    via1 [expr {$ring_left + 0.5}] $y0
+    via1 [expr {$ring_right - 0.5}] $y0
+
+    # Substrate tap between rows, joined to the ring
+    set tap [expr {$y0 + $tap_y}]
+    rect psubdiff [expr {$ring_left + 0.5}] [expr {$tap - 0.3}] [expr {$ring_right - 0.5}] [expr {$tap + 0.3}]
+    rect locali   [expr {$ring_left + 0.5}] [expr {$tap - 0.3}] [expr {$ring_right - 0.5}] [expr {$tap + 0.3}]
+    rect psubdiffcont [expr {$ring_left + 1.0}] [expr {$tap - 0.085}] [expr {$ring_right - 1.0}] [expr {$tap + 0.085}]
+}
+
+set array_top [expr {3 * $row_pitch + $tap_y + 0.3}]
+
+# Gate spines
+dict for {net x} $gate_spine_x {
+    vwire metal3 $x [expr {$gate_track_base - 0.5}] [expr {3 * $row_pitch + $gate_track_base + 7 * $gate_track_pitch + 0.5}] 0.5
+}
+
+# ------------------------------------------------------------------------------
+# Load array
+# ------------------------------------------------------------------------------
+# Four segments a load in the order below, which is mirrored about x = 0 with
+# bb_ip against bb_in and bb_qp against bb_qn, so every load has its centroid
+# at the array centre. Each load runs from vdd at the bottom of its first
+# segment to its output at the bottom of its last.
+set segment_load {ip in qp qn in ip qn qp qn qp in ip qn qp ip in}
+set series {
+    ip {0 5 11 14}
+    in {15 10 4 1}
+    qp {2 7 9 12}
+    qn {13 8 6 3}
+}
+set load_y [expr {$array_top + 17.0}]
+set head_top    7.395
+set bottom_base [expr {$load_y - 8.5}]
+set top_base    [expr {$load_y + 8.5}]
+set link_pitch  0.8
+
+for {set index -1} {$index <= 16} {incr index} {
+    place load_segment [segment_x $index] $load_y
+}
+
+# Links between segments. The top links of each half overlap, so they take
+# four tracks, and the right half mirrors the left.
+set top_level    {0 2 1 3}
+set bottom_track {ip 0 in 1 qp 2 qn 3}
+proc riser {x y_head y_track} {
+    vwire metal1 $x $y_head $y_track 0.5
+    via1 $x $y_track
+}
+dict for {load order} $series {
+    lassign $order s1 s2 s3 s4
+    foreach {first second} [list $s1 $s2 $s3 $s4] {
+        set low  [expr {min($first, $second)}]
+        set high [expr {max($first, $second)}]
+        if {$low >= 8} {
+            set low [expr {15 - $high}]
+        }
+        set y [expr {$top_base + [lindex $top_level $low] * $link_pitch}]
+        foreach index [list $first $second] {
+            riser [segment_x $index] [expr {$load_y + $head_top - 0.5}] $y
+        }
+        hwire metal2 [segment_x $first] [segment_x $second] $y 0.4
+    }
+    set y [expr {$bottom_base - [dict get $bottom_track $load] * $link_pitch}]
+    foreach index [list $s2 $s3] {
+        riser [segment_x $index] [expr {$load_y - $head_top + 0.5}] $y
+    }
+    hwire metal2 [segment_x $s2] [segment_x $s3] $y 0.4
+}
+
+# Supply track, under the links
+set vdd_y [expr {$bottom_base - 4 * $link_pitch}]
+dict for {load order} $series {
+    riser [segment_x [lindex $order 0]] [expr {$load_y - $head_top + 0.5}] $vdd_y
+}
+hwire metal2 [segment_x 0] [segment_x 15] $vdd_y 0.4
+
+# Outputs, down to the transistor rows
+set output_y [expr {$vdd_y - 1.0}]
+dict for {load order} $series {
+    set net bb_$load
+    set x [segment_x [lindex $order 3]]
+    vwire metal1 $x [expr {$load_y - $head_top + 0.5}] $output_y 0.5
+    via1 $x $output_y
+    via2 $x $output_y
+    vwire metal3 $x -3.5 $output_y 0.6
+}
+
+# Dummy segments to vss at both ends
+foreach index {-1 16} {
+    set x [segment_x $index]
+    foreach y [list [expr {$load_y + $head_top - 1.0}] [expr {$load_y - $head_top + 1.0}]] {
+        if {$index < 0} {
+            hwire metal1 $ring_left $x $y 0.8
+        } else {
+            hwire metal1 $x $ring_right $y 0.8
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Guard ring
+# ------------------------------------------------------------------------------
+set ring_top [expr {$top_base + 4 * $link_pitch + 1.5}]
+set inner [expr {$ring_width}]
+foreach side [list \
+        [list $ring_left $ring_bottom [expr {$ring_left + $inner}] $ring_top] \
+        [list [expr {$ring_right - $inner}] $ring_bottom $ring_right $ring_top] \
+        [list $ring_left $ring_bottom $ring_right [expr {$ring_bottom + $inner}]] \
+        [list $ring_left [expr {$ring_top - $inner}] $ring_right $ring_top]] {
+    lassign $side x1 y1 x2 y2
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect locali   $x1 $y1 $x2 $y2
+    rect metal1   $x1 $y1 $x2 $y2
+}
+foreach side [list \
+        [list [expr {$ring_left + 0.3}] [expr {$ring_bottom + 0.3}] [expr {$ring_left + 0.7}] [expr {$ring_top - 0.3}]] \
+        [list [expr {$ring_right - 0.7}] [expr {$ring_bottom + 0.3}] [expr {$ring_right - 0.3}] [expr {$ring_top - 0.3}]] \
+        [list [expr {$ring_left + 0.3}] [expr {$ring_bottom + 0.3}] [expr {$ring_right - 0.3}] [expr {$ring_bottom + 0.7}]] \
+        [list [expr {$ring_left + 0.3}] [expr {$ring_top - 0.7}] [expr {$ring_right - 0.3}] [expr {$ring_top - 0.3}]]] {
+    lassign $side x1 y1 x2 y2
+    rect psubdiffcont $x1 $y1 $x2 $y2
+    rect viali        $x1 $y1 $x2 $y2
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+pin vss metal1 [expr {$ring_left + 0.15}] [expr {($ring_bottom + $ring_top) / 2.0}]
+pin vdd metal2 0.0 $vdd_y
+dict for {net x} $output_x {
+    pin $net metal3 $x [expr {$output_y - 2.0}]
+}
+dict for {net x} $gate_spine_x {
+    pin g$net metal3 $x [expr {$gate_track_base - 0.3}]
+}
+
+# ------------------------------------------------------------------------------
+# Checks and output
+# ------------------------------------------------------------------------------
+select top cell
+drc check
+drc catchup
+set errors [drc list count total]
+puts "mixer_core: $errors Magic DRC errors"
+if {$errors > 0} {
+    foreach {why boxes} [drc listall why] {
+        puts "drc: $why, [llength $boxes] places, first at [lindex $boxes 0]"
+    }
+    exit 1
+}
+
+save mixer_core
+gds write mixer_core.gds
+quit -noprompt
