@@ -14,7 +14,7 @@ PYTHON_EXE ?= $(PYTHON)
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all setup netlists layout layout-plot test typical check clean
+.PHONY: all setup netlists subckts layout layout-plot test typical check clean
 
 all: netlists
 
@@ -28,6 +28,16 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $* in the netlist"; rm -f $@; exit 1; }
+
+# xschem comments out the top level's .subckt lines, so the core's benches,
+# which include the other leaves as files, take a copy with them restored.
+SUBCKTS := $(addprefix build/subckt/,$(addsuffix .spice,$(filter-out mixer_core,$(CELLS))))
+
+subckts: $(SUBCKTS)
+
+build/subckt/%.spice: build/cells/%.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 # ------------------------------------------------------------------------------
 # Layout
