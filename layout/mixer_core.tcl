@@ -66,7 +66,7 @@ rect poly -0.395 4.13 0.395 4.44
 rect metal1 -0.415 -4.48 -0.125 -4.16
 save mixer_unit
 
-# One quarter of R_L, L 10.75.
+# One quarter of R_L
 cellname create load_segment
 load load_segment
 set params [sky130::sky130_fd_pr__res_high_po_5p73_defaults]
@@ -91,7 +91,7 @@ set rows {
     {ia2 ib2 qa2 qb2 qb1 qa1 ib1 ia1}
 }
 set unit_pitch 2.0
-set row_pitch  17.0
+set row_pitch  18.5
 
 set drain_net {ia1 bb_ip ib1 bb_ip ia2 bb_in ib2 bb_in qa1 bb_qp qb1 bb_qp qa2 bb_qn qb2 bb_qn}
 
@@ -101,11 +101,13 @@ set track_y {bb_qn -3.0 bb_in -1.5 vss 0.0 bb_ip 1.5 bb_qp 3.0}
 # Gate tracks above each row
 set gate_order {ia1 ia2 ib1 ib2 qa1 qa2 qb1 qb2}
 set gate_track_base  5.2
-set gate_track_pitch 0.8
-set tap_y            11.7
+set gate_track_pitch 1.0
+set tap_y            12.9
 
-# Gate spines, A1/B1 nets on the left and their partners mirrored on the right
-set gate_spine_x {ia1 -11.0 ib1 -12.0 qa1 -13.0 qb1 -14.0 ia2 11.0 ib2 12.0 qa2 13.0 qb2 14.0}
+# Gate spines, A1/B1 nets on the left and their partners mirrored on the right.
+# They are spread out, and I kept apart from Q, because the LO coupled from one
+# spine to the next moves the quadrature.
+set gate_spine_x {ia1 -11.0 ib1 -13.0 qa1 -16.0 qb1 -18.0 ia2 11.0 ib2 13.0 qa2 16.0 qb2 18.0}
 
 # Output lines come down from the loads
 set segment_pitch 7.0
@@ -185,7 +187,7 @@ set array_top [expr {3 * $row_pitch + $tap_y + 0.3}]
 
 # Gate spines
 dict for {net x} $gate_spine_x {
-    vwire metal3 $x [expr {$gate_track_base - 0.5}] [expr {3 * $row_pitch + $gate_track_base + 7 * $gate_track_pitch + 0.5}] 0.5
+    vwire metal3 $x [expr {$gate_track_base - 0.5}] [expr {3 * $row_pitch + $gate_track_base + 7 * $gate_track_pitch + 0.5}] 0.4
 }
 
 # ------------------------------------------------------------------------------
