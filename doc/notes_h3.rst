@@ -30,6 +30,15 @@ so the core bench, which includes the other leaves as files, failed with an
 unknown subcircuit bias_gen. ``make subckts`` writes copies with the lines
 restored into build/subckt, and bench/core_conversion.sp includes those.
 
+*Gate spines side by side.* In the first layout the eight gate spines stood
+at a 1 um pitch and the gate tracks at 0.8 um, which gave up to 6.8 fF between
+neighbouring gates, I against Q included. On the extracted core at tt the
+quadrature read 90.58 deg and the gain 10.39 dB (10.79 dB and 89.99 deg on the
+schematic core in the same bench). The spines were spread to a 2 um pitch with
+3 um between I and Q, and the tracks to 1 um. The largest gate-to-gate
+capacitance fell to 3.8 fF, and the extracted core gave 90.06 deg and
+10.53 dB.
+
 *Load resistance of four segments.* Each R_L is drawn as four
 sky130_fd_pr__res_high_po_5p73 segments of L=10.75, so the drawn length
 matches the schematic's L=43 and LVS matches. The 5p73 model gives each

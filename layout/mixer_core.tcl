@@ -10,7 +10,11 @@ snap internal
 # Drawing helpers, all in um
 # ------------------------------------------------------------------------------
 proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    set left   [expr {min($x1, $x2)}]
+    set right  [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top    [expr {max($y1, $y2)}]
+    box ${left}um ${bottom}um ${right}um ${top}um
     paint $layer
 }
 
@@ -36,9 +40,9 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-proc place {cell x y} {
+proc place {cell x y {orientation 0}} {
     box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
+    getcell $cell $orientation child 0 0
 }
 
 proc pin {name layer x y} {
@@ -91,22 +95,30 @@ set rows {
     {ia2 ib2 qa2 qb2 qb1 qa1 ib1 ia1}
 }
 set unit_pitch 2.0
-set row_pitch  18.5
+
+# Rows 1 and 3 are turned by 180 degrees, so that each pair of rows faces one
+# channel of gate tracks. A gate net then needs one track a channel and a
+# spine that spans two channels, not four rows.
+set row_y      {0.0 17.4 28.1 45.5}
+set row_turn   {1 -1 1 -1}
+set channel_of {0 0 1 1}
 
 set drain_net {ia1 bb_ip ib1 bb_ip ia2 bb_in ib2 bb_in qa1 bb_qp qb1 bb_qp qa2 bb_qn qb2 bb_qn}
 
-# Tracks over the diffusion, rising from the row centre
-set track_y {bb_qn -3.0 bb_in -1.5 vss 0.0 bb_ip 1.5 bb_qp 3.0}
+# Tracks over the diffusion, rising from the row centre. Outside the array
+# bb_ip runs beside bb_qp, and bb_in beside bb_qn, so vss is kept between them.
+set track_y {bb_qp -3.0 bb_in -1.5 vss 0.0 bb_ip 1.5 bb_qn 3.0}
 
-# Gate tracks above each row
+# Gate tracks in the channel above rows 0 and 2
 set gate_order {ia1 ia2 ib1 ib2 qa1 qa2 qb1 qb2}
 set gate_track_base  5.2
 set gate_track_pitch 1.0
-set tap_y            12.9
+set channel_y [list [expr {[lindex $row_y 0] + $gate_track_base}] [expr {[lindex $row_y 2] + $gate_track_base}]]
+set tap_y [list [expr {[lindex $row_y 1] + 5.2}] [expr {[lindex $row_y 3] + 5.2}]]
 
 # Gate spines, A1/B1 nets on the left and their partners mirrored on the right.
-# They are spread out, and I kept apart from Q, because the LO coupled from one
-# spine to the next moves the quadrature.
+# The spines are spread out, with the I spines kept apart from the Q spines,
+# because LO coupled from one spine to the next moves the quadrature.
 set gate_spine_x {ia1 -11.0 ib1 -13.0 qa1 -16.0 qb1 -18.0 ia2 11.0 ib2 13.0 qa2 16.0 qb2 18.0}
 
 # Output lines come down from the loads
@@ -124,21 +136,24 @@ set ring_bottom -7.0
 set ring_width  1.0
 
 set first_row_x [expr {-4.5 * $unit_pitch}]
+set gate_reach [dict create]
 
 for {set row 0} {$row < 4} {incr row} {
-    set y0 [expr {$row * $row_pitch}]
+    set y0 [lindex $row_y $row]
+    set turn [lindex $row_turn $row]
+    set channel [lindex $channel_of $row]
     set devices [lindex $rows $row]
 
     # Units and end dummies
     for {set column 0} {$column < 10} {incr column} {
         set x [expr {$first_row_x + $column * $unit_pitch}]
-        place mixer_unit $x $y0
+        place mixer_unit $x $y0 [expr {$turn > 0 ? 0 : 180}]
         if {$column == 0 || $column == 9} {
             foreach offset {-0.54 0.0 0.54} {
                 via1 [expr {$x + $offset}] $y0
             }
-            rect metal1 [expr {$x + 0.125}] [expr {$y0 + 4.16}] [expr {$x + 0.655}] [expr {$y0 + 4.39}]
-            rect metal1 [expr {$x + 0.425}] [expr {$y0 + 3.9}]  [expr {$x + 0.655}] [expr {$y0 + 4.39}]
+            rect metal1 [expr {$x + $turn * 0.125}] [expr {$y0 + $turn * 4.16}] [expr {$x + $turn * 0.655}] [expr {$y0 + $turn * 4.39}]
+            rect metal1 [expr {$x + $turn * 0.425}] [expr {$y0 + $turn * 3.9}]  [expr {$x + $turn * 0.655}] [expr {$y0 + $turn * 4.39}]
             continue
         }
         set device [lindex $devices [expr {$column - 1}]]
@@ -149,14 +164,12 @@ for {set row 0} {$row < 4} {incr row} {
         via1 [expr {$x + 0.54}] $y0
         via1 $x [expr {$y0 + [dict get $track_y $drain]}]
 
-        # Gate riser to the device's gate track
-        set gate_index [lsearch $gate_order $device]
-        set gate_y [expr {$y0 + $gate_track_base + $gate_index * $gate_track_pitch}]
-        rect metal1 [expr {$x + 0.125}] [expr {$y0 + 4.16}] [expr {$x + 0.415}] $gate_y
-        via1 [expr {$x + 0.27}] $gate_y
-        set spine [dict get $gate_spine_x $device]
-        hwire metal2 $spine [expr {$x + 0.43}] $gate_y 0.4
-        via2 $spine $gate_y
+        # Gate riser to the device's track in the channel
+        set gate_y [expr {[lindex $channel_y $channel] + [lsearch $gate_order $device] * $gate_track_pitch}]
+        set riser_x [expr {$x + $turn * 0.27}]
+        rect metal1 [expr {$riser_x - 0.145}] [expr {$y0 + $turn * 4.16}] [expr {$riser_x + 0.145}] $gate_y
+        via1 $riser_x $gate_y
+        dict lappend gate_reach "$channel $device" $riser_x
     }
 
     # Output and vss tracks
@@ -176,18 +189,35 @@ for {set row 0} {$row < 4} {incr row} {
     via1 [expr {$ring_left + 0.5}] $y0
     via1 [expr {$ring_right - 0.5}] $y0
 
-    # Substrate tap between rows, joined to the ring
-    set tap [expr {$y0 + $tap_y}]
+    # Substrate tap above each turned row, joined to the ring
+    if {$turn > 0} {
+        continue
+    }
+    set tap [lindex $tap_y $channel]
     rect psubdiff [expr {$ring_left + 0.5}] [expr {$tap - 0.3}] [expr {$ring_right - 0.5}] [expr {$tap + 0.3}]
     rect locali   [expr {$ring_left + 0.5}] [expr {$tap - 0.3}] [expr {$ring_right - 0.5}] [expr {$tap + 0.3}]
     rect psubdiffcont [expr {$ring_left + 1.0}] [expr {$tap - 0.085}] [expr {$ring_right - 1.0}] [expr {$tap + 0.085}]
 }
 
-set array_top [expr {3 * $row_pitch + $tap_y + 0.3}]
+# Gate tracks, each from its spine to the farthest unit it serves
+dict for {key reach} $gate_reach {
+    lassign $key channel device
+    set gate_y [expr {[lindex $channel_y $channel] + [lsearch $gate_order $device] * $gate_track_pitch}]
+    set spine [dict get $gate_spine_x $device]
+    if {$spine < 0} {
+        set end [expr {[tcl::mathfunc::max {*}$reach] + 0.16}]
+    } else {
+        set end [expr {[tcl::mathfunc::min {*}$reach] - 0.16}]
+    }
+    hwire metal2 $spine $end $gate_y 0.4
+    via2 $spine $gate_y
+}
+
+set array_top [expr {[lindex $tap_y 1] + 0.3}]
 
 # Gate spines
 dict for {net x} $gate_spine_x {
-    vwire metal3 $x [expr {$gate_track_base - 0.5}] [expr {3 * $row_pitch + $gate_track_base + 7 * $gate_track_pitch + 0.5}] 0.4
+    vwire metal3 $x [expr {[lindex $channel_y 0] - 0.5}] [expr {[lindex $channel_y 1] + 7 * $gate_track_pitch + 0.5}] 0.4
 }
 
 # ------------------------------------------------------------------------------
