@@ -30,14 +30,16 @@ so the core bench, which includes the other leaves as files, failed with an
 unknown subcircuit bias_gen. ``make subckts`` writes copies with the lines
 restored into build/subckt, and bench/core_conversion.sp includes those.
 
-*Gate spines side by side.* In the first layout the eight gate spines stood
-at a 1 um pitch and the gate tracks at 0.8 um, which gave up to 6.8 fF between
-neighbouring gates, I against Q included. On the extracted core at tt the
-quadrature read 90.58 deg and the gain 10.39 dB (10.79 dB and 89.99 deg on the
-schematic core in the same bench). The spines were spread to a 2 um pitch with
-3 um between I and Q, and the tracks to 1 um. The largest gate-to-gate
-capacitance fell to 3.8 fF, and the extracted core gave 90.06 deg and
-10.53 dB.
+*Gate wiring.* In the first layout each row had its own channel of gate
+tracks, the eight gate spines ran over all four rows at a 1 um pitch and the
+tracks stood at 0.8 um. Each gate carried 21 to 26 fF of wiring, with up to
+6.8 fF to a neighbouring gate, I against Q included. On the extracted core at
+tt the gain was 10.39 dB and the quadrature 90.58 deg, against 10.79 dB and
+89.99 deg with the schematic core in the same bench. Spreading the spines to a
+2 um pitch, with 3 um between the I and Q spines, gave 10.53 dB and 90.06 deg.
+The rows were then turned in pairs to face one shared channel, so each gate
+needs two tracks and a spine half as long. Each gate now carries 15 to 16 fF
+and the extracted core gives 10.62 dB at tt.
 
 *Load resistance of four segments.* Each R_L is drawn as four
 sky130_fd_pr__res_high_po_5p73 segments of L=10.75, so the drawn length
