@@ -105,9 +105,10 @@ set channel_of {0 0 1 1}
 
 set drain_net {ia1 bb_ip ib1 bb_ip ia2 bb_in ib2 bb_in qa1 bb_qp qb1 bb_qp qa2 bb_qn qb2 bb_qn}
 
-# Tracks over the diffusion, rising from the row centre. Outside the array
-# bb_ip runs beside bb_qp, and bb_in beside bb_qn, so vss is kept between them.
-set track_y {bb_qp -3.0 bb_in -1.5 vss 0.0 bb_ip 1.5 bb_qn 3.0}
+# Tracks over the diffusion, rising from the row centre. vss shields stand
+# between the outputs, because the quadrature moved with the I to Q coupling.
+set track_y {bb_qn -3.6 bb_in -1.2 vss 0.0 bb_ip 1.2 bb_qp 3.6}
+set shield_y {-2.4 2.4}
 
 # Gate tracks in the channel above rows 0 and 2
 set gate_order {ia1 ia2 ib1 ib2 qa1 qa2 qb1 qb2}
@@ -188,6 +189,12 @@ for {set row 0} {$row < 4} {incr row} {
     hwire metal2 [expr {$ring_left + 0.5}] [expr {$ring_right - 0.5}] $y0 0.6
     via1 [expr {$ring_left + 0.5}] $y0
     via1 [expr {$ring_right - 0.5}] $y0
+    foreach offset $shield_y {
+        set y [expr {$y0 + $offset}]
+        hwire metal2 [expr {$ring_left + 0.5}] [expr {$ring_right - 0.5}] $y 0.4
+        via1 [expr {$ring_left + 0.5}] $y
+        via1 [expr {$ring_right - 0.5}] $y
+    }
 
     # Substrate tap above each turned row, joined to the ring
     if {$turn > 0} {
