@@ -5,6 +5,10 @@
 1.4 Mixer core layout
 ---------------------
 
+The figures below come from ``signoff sim signoff/core.toml conversion`` at
+the corner named, on the extracted core, or on the schematic core where it is
+named (``--schematic``).
+
 *Cell names with a path.* Magic's ``save build/layout/NAME`` renames the cell
 in memory to the whole path, so the array could not find its unit cells. The
 layout script changes into build/layout first and saves under plain names.
@@ -38,8 +42,14 @@ tt the gain was 10.39 dB and the quadrature 90.58 deg, against 10.79 dB and
 89.99 deg with the schematic core in the same bench. Spreading the spines to a
 2 um pitch, with 3 um between the I and Q spines, gave 10.53 dB and 90.06 deg.
 The rows were then turned in pairs to face one shared channel, so each gate
-needs two tracks and a spine half as long. Each gate now carries 15 to 16 fF
-and the extracted core gives 10.62 dB at tt.
+needs two tracks and a spine half as long, and each gate now carries 15 to
+17 fF.
+
+*Output coupling.* With the rows paired, bb_ip ran beside bb_qp (7.3 fF) and
+the quadrature at tt read 89.88 deg. Moving bb_ip beside bb_qn halved the
+coupling but turned its sign, and the quadrature fell to 89.55 deg. vss
+shield tracks now stand between the output tracks, and the extracted core
+gives 89.95 deg and 10.62 dB for I, 10.64 dB for Q.
 
 *Load resistance of four segments.* Each R_L is drawn as four
 sky130_fd_pr__res_high_po_5p73 segments of L=10.75, so the drawn length
@@ -59,5 +69,6 @@ top level, as bench/core_conversion.sp does. This is open.
 *Planted segment fault.* Leaving one R_L segment of bb_ip out, bridged by a
 metal1 strap, is caught by LVS, because the merged bb_ip load is L=32.25
 against 43. signoff then writes no extraction, so the fault entry names LVS.
-Simulated through an extraction forced in a scratch copy, the fault moves the
-I gain at tt from 10.39 to 9.84 dB and the I/Q balance row to -0.57 dB.
+With RLIP set to L=32.25 in the schematic of a copy of the project, so that
+signoff writes the extraction, the fault moves the I gain at tt from 10.62 to 10.08 dB and the I/Q balance row from -0.02 to
+-0.57 dB, so that row would catch it too.
