@@ -230,11 +230,11 @@ dict for {net x} $gate_spine_x {
 # ------------------------------------------------------------------------------
 # Load array
 # ------------------------------------------------------------------------------
-# Four segments a load in the order below, which is mirrored about x = 0 with
-# bb_ip against bb_in and bb_qp against bb_qn, so every load has its centroid
-# at the array centre. Each load runs from vdd at the bottom of its first
-# segment to its output at the bottom of its last.
-set segment_load {ip in qp qn in ip qn qp qn qp in ip qn qp ip in}
+# Four segments a load, placed as ip in qp qn in ip qn qp | qn qp in ip qn qp
+# ip in between the end dummies. The order is mirrored about x = 0 with bb_ip
+# against bb_in and bb_qp against bb_qn, so every load has its centroid at the
+# array centre. Each load runs from vdd at the bottom of its first segment to
+# its output at the bottom of its last, in the series order below.
 set series {
     ip {0 5 11 14}
     in {15 10 4 1}
