@@ -52,7 +52,7 @@ shield tracks now stand between the output tracks, and the extracted core
 gives 89.95 deg and 10.62 dB for I, 10.64 dB for Q.
 
 *Load resistance of four segments.* Each R_L is drawn as four
-sky130_fd_pr__res_high_po_5p73 segments of L=10.75, so the drawn length
+sky130_fd_pr__res_high_po_5p73 segments of L=10.75 (now 9.79), so the drawn length
 matches the schematic's L=43 and LVS matches. The 5p73 model gives each
 segment 68 ohm of contact, so a drawn load is about 2.70 kohm against the
 2.46 kohm of the schematic's single res_high_po, 10% higher. A shorter segment

@@ -74,7 +74,7 @@ save mixer_unit
 cellname create load_segment
 load load_segment
 set params [sky130::sky130_fd_pr__res_high_po_5p73_defaults]
-dict set params l 10.75
+dict set params l 9.79
 dict set params guard 0
 sky130::sky130_fd_pr__res_high_po_5p73_draw $params
 save load_segment
