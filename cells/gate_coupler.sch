@@ -16,17 +16,19 @@ C {devices/iopin.sym} -380 -180 0 0 {name=p6 lab=vss}
 T {vdd and vss carry no device: every
 n-well sits on its own source} -380 -120 0 0 0.15 0.15 {}
 T {Coupling} -100 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -300 0 0 {name=C_RF model=cap_mim_m3_1 W=11.1 L=11.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -300 0 0 {name=C_RF model=cap_mim_m3_1 W=12.9 L=12.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -60 -330 0 1 {name=l1 lab=g}
 C {devices/lab_pin.sym} -60 -270 0 1 {name=l2 lab=rf}
-T {a = C_RF/C_tot near 0.6 with C_tot
-near 420 fF (W=8 mixer gate about 54 fF
-mean, 9 fF wire). Bottom plate on rf} -30 -330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -300 0 0 {name=C_LO model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
+T {340 fF at tt, four times the 85 fF C_gg
+of the 16 um2 device at LO high, so
+a = 0.59 with C_tot near 575 fF.
+Bottom plate on rf} -30 -330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -300 0 0 {name=C_LO model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -330 0 1 {name=l3 lab=g}
 C {devices/lab_pin.sym} 240 -270 0 1 {name=l4 lab=lo}
-T {b = C_LO/C_tot near 0.25.
-Bottom plate on lo, so its
+T {146 fF at tt, b = 0.25: a full-rail LO
+turns the LO-low device off at ss_hot,
+1.4 V. Bottom plate on lo, so its
 substrate parasitic loads the buffer} 270 -330 0 0 0.15 0.15 {}
 T {Bias path} -100 -160 0 0 0.25 0.25 {}
 T {Eight anti-parallel pfet pairs in series from vb to g. Each pair is two diode-connected

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import compression, gate_bias, iq, noise, raw, tone
+from . import compression, drive, gate_bias, iq, noise, raw, tone
 from .tone import IF_HZ, LO_HZ, RF_HZ, WINDOW_S, MeasurementError
 
 # ------------------------------------------------------------------------------
@@ -23,6 +23,10 @@ MISMATCH_START    = 40 * NS
 MISMATCH_OFFSET   = 95 * NS
 COMPRESSION_FIRST = 40 * NS
 COMPRESSION_STEP  = 55 * NS
+
+# one gate of pair A and one of pair B
+GATES             = ("v(xdut.gia1)", "v(xdut.gib1)")
+LO_BUFFER_OUTPUTS = ("lo_ip", "lo_in", "lo_qp", "lo_qn")
 
 
 def emit(name, value, unit=""):
@@ -72,29 +76,6 @@ def printed_values(log):
 
 
 # ------------------------------------------------------------------------------
-# Gate edge
-# ------------------------------------------------------------------------------
-
-def edge_ps(time, values, start, length):
-    """Mean 20 to 80% rise time of a two-level waveform over the window, in ps."""
-    grid, sampled = tone.resample(time, values, start, length, 2 ** 18)
-    middle = sampled.mean()
-    low, high = np.median(sampled[sampled < middle]), np.median(sampled[sampled >= middle])
-    lower, upper = low + 0.2 * (high - low), low + 0.8 * (high - low)
-
-    def rising(level):
-        above = sampled >= level
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-        return grid[index] + (level - sampled[index]) / (sampled[index + 1] - sampled[index]) * (grid[1] - grid[0])
-
-    starts, ends = rising(lower), rising(upper)
-    times = [end - begin for begin in starts for end in ends[ends > begin][:1] if end - begin < 0.5 / LO_HZ]
-    if len(times) < 10:
-        raise MeasurementError("the gate waveform shows fewer than ten clean rising edges")
-    return float(np.mean(times) / 1e-12), float(high - low)
-
-
-# ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
@@ -112,9 +93,14 @@ def conversion(folder):
     for positive, negative in (("v(bb_ip)", "v(bb_in)"), ("v(bb_qp)", "v(bb_qn)")):
         emit("output_cm_v", window_mean(time, (plot[positive] + plot[negative]) / 2, start, WINDOW_S))
     emit("lo_buffer_ma", window_mean(time, plot["lo_buffer_supply"], start, WINDOW_S) * 1e3)
-    edge, swing = edge_ps(time, plot["v(xdut.gia1)"], start, WINDOW_S)
-    emit("lo_edge_ps", edge)
-    emit("gate_swing_v", swing)
+
+    outputs = [plot[f"v(xdut.{name})"] for name in LO_BUFFER_OUTPUTS]
+    emit("lo_swing_pct", 100 * drive.lowest_swing(time, outputs, start, WINDOW_S) / supply_volts())
+    for gate in GATES:
+        emit("gate_swing_v", drive.peak_to_peak(time, plot[gate], start, WINDOW_S))
+    for gate in GATES:
+        emit("gate_high_v", drive.high_above_mean(time, plot[gate], start, WINDOW_S))
+    emit("lo_edge_ps", drive.rise_ps(time, plot[GATES[0]], start, WINDOW_S))
 
 
 def compression_bench(folder):

@@ -40,7 +40,9 @@ def test_conversion_figures(conversion_folder):
     assert figures["lo_buffer_ma"] == pytest.approx([1.5], rel=1e-3)
     assert figures["output_cm_v"] == pytest.approx([0.55, 0.56], abs=1e-4)
     assert figures["lo_edge_ps"] == pytest.approx([37.5], abs=2.0)
-    assert figures["gate_swing_v"] == pytest.approx([0.3], abs=0.005)
+    assert figures["gate_swing_v"] == pytest.approx([0.3, 0.4], abs=0.005)
+    assert figures["gate_high_v"] == pytest.approx([0.15, 0.4 * 2 / 3], abs=0.005)
+    assert figures["lo_swing_pct"] == pytest.approx([100 * 1.6 / 1.8], abs=0.2)
 
 
 def test_swapped_channels_read_minus_90(conversion_folder, tones_folder):
