@@ -21,12 +21,12 @@ C {devices/lab_pin.sym} -60 -330 0 1 {name=l1 lab=g}
 C {devices/lab_pin.sym} -60 -270 0 1 {name=l2 lab=rf}
 T {340 fF at tt, four times the 85 fF C_gg
 of the 16 um2 device at LO high, so
-a = 0.59 with C_tot near 575 fF.
+a = 0.60 with C_tot near 572 fF.
 Bottom plate on rf} -30 -330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -300 0 0 {name=C_LO model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -330 0 1 {name=l3 lab=g}
 C {devices/lab_pin.sym} 240 -270 0 1 {name=l4 lab=lo}
-T {146 fF at tt, b = 0.25: a full-rail LO
+T {143 fF at tt, b = 0.25: a full-rail LO
 turns the LO-low device off at ss_hot,
 1.4 V. Bottom plate on lo, so its
 substrate parasitic loads the buffer} 270 -330 0 0 0.15 0.15 {}

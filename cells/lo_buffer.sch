@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} -100 210 0 1 {name=l22 lab=en_b}
 C {devices/lab_pin.sym} -100 270 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} -100 240 0 1 {name=l24 lab=vss}
 T {en_b turns the two headers off} 60 160 0 0 0.15 0.15 {}
-T {Taper} 300 -420 0 0 0.25 0.25 {}
+T {Taper} 300 -560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -440 0 0 {name=MH1 L=0.18 W=80 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -440 0 0 {name=l25 lab=en_b}
 C {devices/lab_pin.sym} 360 -470 0 1 {name=l26 lab=vdd}
@@ -97,11 +97,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -300 0 0 {name=C_RAIL model=cap_mim_m3_1 
 C {devices/lab_pin.sym} 1100 -330 0 1 {name=l57 lab=rail_out}
 C {devices/lab_pin.sym} 1100 -270 0 1 {name=l58 lab=vss}
 T {About 230 fF (two C_LO paths and wire).
-95% of vdd at ss_cold and ss_hot, 1.4 V} 900 -100 0 0 0.15 0.15 {}
+94% of vdd at ss_cold, 1.4 V, where the
+slow PMOS binds} 900 -100 0 0 0.15 0.15 {}
 T {Headers, L=0.18 and four times the PMOS below. With en low
 each off PMOS sits under an off header, so neither sees full
 vdd with its gate at its source. L=0.15 PMOS leak about
-0.1 uA/um at ff_hot} 380 -520 0 0 0.15 0.15 {}
+0.1 uA/um at ff_hot} 1000 -560 0 0 0.15 0.15 {}
 T {1.8 pF holds rail_out
 within 70 mV at ss_hot} 1140 -330 0 0 0.15 0.15 {}
 T {en low: lo_n high, out held low, every stage static} -160 320 0 0 0.15 0.15 {}
