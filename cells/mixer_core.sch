@@ -166,171 +166,171 @@ C {devices/lab_pin.sym} 850 -730 0 1 {name=l234 lab=rlqn_3}
 C {devices/lab_pin.sym} 850 -670 0 1 {name=l11 lab=bb_qn}
 C {devices/lab_pin.sym} 830 -700 0 0 {name=l235 lab=vss}
 T {R_L 2.5 kohm in four series segments of L 9.79, drawn interleaved; widest res_high_po (W 5.73) so that its mismatch adds about 10 mV of offset} 0 -620 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MIA1_1 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MIA1_1 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -480 0 0 {name=l13 lab=gia1}
 C {devices/lab_pin.sym} 20 -510 0 1 {name=l14 lab=bb_ip}
 C {devices/lab_pin.sym} 20 -450 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 -480 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 180 -480 0 0 {name=MIA1_2 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -480 0 0 {name=MIA1_2 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 160 -480 0 0 {name=l17 lab=gia1}
 C {devices/lab_pin.sym} 200 -510 0 1 {name=l18 lab=bb_ip}
 C {devices/lab_pin.sym} 200 -450 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 200 -480 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -480 0 0 {name=MIA1_3 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -480 0 0 {name=MIA1_3 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -480 0 0 {name=l21 lab=gia1}
 C {devices/lab_pin.sym} 380 -510 0 1 {name=l22 lab=bb_ip}
 C {devices/lab_pin.sym} 380 -450 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 380 -480 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -480 0 0 {name=MIA1_4 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -480 0 0 {name=MIA1_4 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -480 0 0 {name=l25 lab=gia1}
 C {devices/lab_pin.sym} 560 -510 0 1 {name=l26 lab=bb_ip}
 C {devices/lab_pin.sym} 560 -450 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 560 -480 0 1 {name=l28 lab=vss}
-T {I A1: 4 units of 2 fingers W 8 L 0.25, W*L 16 um2 for flicker at the IF, 1 mA at LO high} 660 -520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -330 0 0 {name=MIA2_1 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {I A1: 4 units of 2 fingers W 4 L 0.25, W*L 8 um2, the gate that the LO buffers can drive within the supply budget} 660 -520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -330 0 0 {name=MIA2_1 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -330 0 0 {name=l29 lab=gia2}
 C {devices/lab_pin.sym} 20 -360 0 1 {name=l30 lab=bb_in}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 180 -330 0 0 {name=MIA2_2 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -330 0 0 {name=MIA2_2 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 160 -330 0 0 {name=l33 lab=gia2}
 C {devices/lab_pin.sym} 200 -360 0 1 {name=l34 lab=bb_in}
 C {devices/lab_pin.sym} 200 -300 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 200 -330 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -330 0 0 {name=MIA2_3 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -330 0 0 {name=MIA2_3 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -330 0 0 {name=l37 lab=gia2}
 C {devices/lab_pin.sym} 380 -360 0 1 {name=l38 lab=bb_in}
 C {devices/lab_pin.sym} 380 -300 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 380 -330 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -330 0 0 {name=MIA2_4 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -330 0 0 {name=MIA2_4 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -330 0 0 {name=l41 lab=gia2}
 C {devices/lab_pin.sym} 560 -360 0 1 {name=l42 lab=bb_in}
 C {devices/lab_pin.sym} 560 -300 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 560 -330 0 1 {name=l44 lab=vss}
-T {I A2: 4 units of 2 fingers W 8 L 0.25, W*L 16 um2 for flicker at the IF, 1 mA at LO high} 660 -370 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=MIB1_1 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {I A2: 4 units of 2 fingers W 4 L 0.25, W*L 8 um2, the gate that the LO buffers can drive within the supply budget} 660 -370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=MIB1_1 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -180 0 0 {name=l45 lab=gib1}
 C {devices/lab_pin.sym} 20 -210 0 1 {name=l46 lab=bb_ip}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 180 -180 0 0 {name=MIB1_2 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -180 0 0 {name=MIB1_2 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 160 -180 0 0 {name=l49 lab=gib1}
 C {devices/lab_pin.sym} 200 -210 0 1 {name=l50 lab=bb_ip}
 C {devices/lab_pin.sym} 200 -150 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 200 -180 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -180 0 0 {name=MIB1_3 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -180 0 0 {name=MIB1_3 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -180 0 0 {name=l53 lab=gib1}
 C {devices/lab_pin.sym} 380 -210 0 1 {name=l54 lab=bb_ip}
 C {devices/lab_pin.sym} 380 -150 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 380 -180 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -180 0 0 {name=MIB1_4 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -180 0 0 {name=MIB1_4 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -180 0 0 {name=l57 lab=gib1}
 C {devices/lab_pin.sym} 560 -210 0 1 {name=l58 lab=bb_ip}
 C {devices/lab_pin.sym} 560 -150 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 560 -180 0 1 {name=l60 lab=vss}
-T {I B1: 4 units of 2 fingers W 8 L 0.25, W*L 16 um2 for flicker at the IF, 1 mA at LO high} 660 -220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -30 0 0 {name=MIB2_1 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {I B1: 4 units of 2 fingers W 4 L 0.25, W*L 8 um2, the gate that the LO buffers can drive within the supply budget} 660 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -30 0 0 {name=MIB2_1 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -30 0 0 {name=l61 lab=gib2}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l62 lab=bb_in}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 180 -30 0 0 {name=MIB2_2 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -30 0 0 {name=MIB2_2 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 160 -30 0 0 {name=l65 lab=gib2}
 C {devices/lab_pin.sym} 200 -60 0 1 {name=l66 lab=bb_in}
 C {devices/lab_pin.sym} 200 0 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 200 -30 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -30 0 0 {name=MIB2_3 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -30 0 0 {name=MIB2_3 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 0 {name=l69 lab=gib2}
 C {devices/lab_pin.sym} 380 -60 0 1 {name=l70 lab=bb_in}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -30 0 0 {name=MIB2_4 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -30 0 0 {name=MIB2_4 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l73 lab=gib2}
 C {devices/lab_pin.sym} 560 -60 0 1 {name=l74 lab=bb_in}
 C {devices/lab_pin.sym} 560 0 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 560 -30 0 1 {name=l76 lab=vss}
-T {I B2: 4 units of 2 fingers W 8 L 0.25, W*L 16 um2 for flicker at the IF, 1 mA at LO high} 660 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -480 0 0 {name=MQA1_1 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {I B2: 4 units of 2 fingers W 4 L 0.25, W*L 8 um2, the gate that the LO buffers can drive within the supply budget} 660 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -480 0 0 {name=MQA1_1 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 -480 0 0 {name=l77 lab=gqa1}
 C {devices/lab_pin.sym} 920 -510 0 1 {name=l78 lab=bb_qp}
 C {devices/lab_pin.sym} 920 -450 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 920 -480 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 -480 0 0 {name=MQA1_2 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -480 0 0 {name=MQA1_2 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -480 0 0 {name=l81 lab=gqa1}
 C {devices/lab_pin.sym} 1100 -510 0 1 {name=l82 lab=bb_qp}
 C {devices/lab_pin.sym} 1100 -450 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1100 -480 0 1 {name=l84 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -480 0 0 {name=MQA1_3 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -480 0 0 {name=MQA1_3 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -480 0 0 {name=l85 lab=gqa1}
 C {devices/lab_pin.sym} 1280 -510 0 1 {name=l86 lab=bb_qp}
 C {devices/lab_pin.sym} 1280 -450 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1280 -480 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 -480 0 0 {name=MQA1_4 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -480 0 0 {name=MQA1_4 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -480 0 0 {name=l89 lab=gqa1}
 C {devices/lab_pin.sym} 1460 -510 0 1 {name=l90 lab=bb_qp}
 C {devices/lab_pin.sym} 1460 -450 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 1460 -480 0 1 {name=l92 lab=vss}
-T {Q A1: 4 units of 2 fingers W 8 L 0.25, W*L 16 um2 for flicker at the IF, 1 mA at LO high} 1560 -520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -330 0 0 {name=MQA2_1 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Q A1: 4 units of 2 fingers W 4 L 0.25, W*L 8 um2, the gate that the LO buffers can drive within the supply budget} 1560 -520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -330 0 0 {name=MQA2_1 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 -330 0 0 {name=l93 lab=gqa2}
 C {devices/lab_pin.sym} 920 -360 0 1 {name=l94 lab=bb_qn}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 -330 0 0 {name=MQA2_2 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -330 0 0 {name=MQA2_2 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -330 0 0 {name=l97 lab=gqa2}
 C {devices/lab_pin.sym} 1100 -360 0 1 {name=l98 lab=bb_qn}
 C {devices/lab_pin.sym} 1100 -300 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1100 -330 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -330 0 0 {name=MQA2_3 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -330 0 0 {name=MQA2_3 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -330 0 0 {name=l101 lab=gqa2}
 C {devices/lab_pin.sym} 1280 -360 0 1 {name=l102 lab=bb_qn}
 C {devices/lab_pin.sym} 1280 -300 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 1280 -330 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 -330 0 0 {name=MQA2_4 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -330 0 0 {name=MQA2_4 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -330 0 0 {name=l105 lab=gqa2}
 C {devices/lab_pin.sym} 1460 -360 0 1 {name=l106 lab=bb_qn}
 C {devices/lab_pin.sym} 1460 -300 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1460 -330 0 1 {name=l108 lab=vss}
-T {Q A2: 4 units of 2 fingers W 8 L 0.25, W*L 16 um2 for flicker at the IF, 1 mA at LO high} 1560 -370 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -180 0 0 {name=MQB1_1 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Q A2: 4 units of 2 fingers W 4 L 0.25, W*L 8 um2, the gate that the LO buffers can drive within the supply budget} 1560 -370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -180 0 0 {name=MQB1_1 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 -180 0 0 {name=l109 lab=gqb1}
 C {devices/lab_pin.sym} 920 -210 0 1 {name=l110 lab=bb_qp}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 -180 0 0 {name=MQB1_2 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -180 0 0 {name=MQB1_2 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -180 0 0 {name=l113 lab=gqb1}
 C {devices/lab_pin.sym} 1100 -210 0 1 {name=l114 lab=bb_qp}
 C {devices/lab_pin.sym} 1100 -150 0 1 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 1100 -180 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -180 0 0 {name=MQB1_3 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -180 0 0 {name=MQB1_3 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -180 0 0 {name=l117 lab=gqb1}
 C {devices/lab_pin.sym} 1280 -210 0 1 {name=l118 lab=bb_qp}
 C {devices/lab_pin.sym} 1280 -150 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 1280 -180 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 -180 0 0 {name=MQB1_4 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -180 0 0 {name=MQB1_4 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -180 0 0 {name=l121 lab=gqb1}
 C {devices/lab_pin.sym} 1460 -210 0 1 {name=l122 lab=bb_qp}
 C {devices/lab_pin.sym} 1460 -150 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 1460 -180 0 1 {name=l124 lab=vss}
-T {Q B1: 4 units of 2 fingers W 8 L 0.25, W*L 16 um2 for flicker at the IF, 1 mA at LO high} 1560 -220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -30 0 0 {name=MQB2_1 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Q B1: 4 units of 2 fingers W 4 L 0.25, W*L 8 um2, the gate that the LO buffers can drive within the supply budget} 1560 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -30 0 0 {name=MQB2_1 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 -30 0 0 {name=l125 lab=gqb2}
 C {devices/lab_pin.sym} 920 -60 0 1 {name=l126 lab=bb_qn}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l128 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 -30 0 0 {name=MQB2_2 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -30 0 0 {name=MQB2_2 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l129 lab=gqb2}
 C {devices/lab_pin.sym} 1100 -60 0 1 {name=l130 lab=bb_qn}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l132 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -30 0 0 {name=MQB2_3 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -30 0 0 {name=MQB2_3 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -30 0 0 {name=l133 lab=gqb2}
 C {devices/lab_pin.sym} 1280 -60 0 1 {name=l134 lab=bb_qn}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l136 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 -30 0 0 {name=MQB2_4 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -30 0 0 {name=MQB2_4 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l137 lab=gqb2}
 C {devices/lab_pin.sym} 1460 -60 0 1 {name=l138 lab=bb_qn}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 1460 -30 0 1 {name=l140 lab=vss}
-T {Q B2: 4 units of 2 fingers W 8 L 0.25, W*L 16 um2 for flicker at the IF, 1 mA at LO high} 1560 -70 0 0 0.15 0.15 {}
+T {Q B2: 4 units of 2 fingers W 4 L 0.25, W*L 8 um2, the gate that the LO buffers can drive within the supply budget} 1560 -70 0 0 0.15 0.15 {}
