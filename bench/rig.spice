@@ -2,6 +2,8 @@
 * rig.spice  supplies, LO, loads and gate settling of the transient benches
 * ==============================================================================
 
+.include ../spice/farlow_mixer.spice
+
 .param lo_period=413.2231p
 .csparam lo_period={lo_period}
 
