@@ -54,20 +54,23 @@ proc pin {name layer x y} {
 # ------------------------------------------------------------------------------
 # Unit cells
 # ------------------------------------------------------------------------------
-# Two fingers of W 8 L 0.25, source, drain, source. The generator puts the two
+# Two fingers of W 4 L 0.25, source, drain, source. The generator puts the two
 # gate contacts at opposite ends, so a poly bar joins the fingers at the top
 # and the gate is taken from the top contact only. The bottom contact's metal
-# is enlarged to the minimum area.
+# is enlarged to the minimum area. Every height in the array below follows
+# half, the distance from the row centre to the diffusion edge.
+set half 2.0
+
 cellname create mixer_unit
 load mixer_unit
 set params [sky130::sky130_fd_pr__nfet_01v8_defaults]
-dict set params w 8
+dict set params w [expr {2 * $half}]
 dict set params l 0.25
 dict set params nf 2
 dict set params guard 0
 sky130::sky130_fd_pr__nfet_01v8_draw $params
-rect poly -0.395 4.13 0.395 4.44
-rect metal1 -0.415 -4.48 -0.125 -4.16
+rect poly -0.395 [expr {$half + 0.13}] 0.395 [expr {$half + 0.44}]
+rect metal1 -0.415 [expr {-$half - 0.48}] -0.125 [expr {-$half - 0.16}]
 save mixer_unit
 
 # One quarter of R_L
@@ -99,7 +102,11 @@ set unit_pitch 2.0
 # Rows 1 and 3 are turned by 180 degrees, so that each pair of rows faces one
 # channel of gate tracks. A gate net then needs one track a channel and a
 # spine that spans two channels, not four rows.
-set row_y      {0.0 17.4 28.1 45.5}
+set gate_track_base  [expr {$half + 1.2}]
+set gate_track_pitch 1.0
+set pair_pitch [expr {2 * $gate_track_base + 7 * $gate_track_pitch}]
+set tap_pitch  [expr {2 * $half + 2.7}]
+set row_y [list 0.0 $pair_pitch [expr {$pair_pitch + $tap_pitch}] [expr {2 * $pair_pitch + $tap_pitch}]]
 set row_turn   {1 -1 1 -1}
 set channel_of {0 0 1 1}
 
@@ -107,15 +114,17 @@ set drain_net {ia1 bb_ip ib1 bb_ip ia2 bb_in ib2 bb_in qa1 bb_qp qb1 bb_qp qa2 b
 
 # Tracks over the diffusion, rising from the row centre. vss shields stand
 # between the outputs, because the quadrature moved with the I to Q coupling.
-set track_y {bb_qn -3.6 bb_in -1.2 vss 0.0 bb_ip 1.2 bb_qp 3.6}
-set shield_y {-2.4 2.4}
+set track_pitch [expr {0.3 * $half}]
+set track_y [dict create]
+foreach {net step} {bb_qn -3 bb_in -1 vss 0 bb_ip 1 bb_qp 3} {
+    dict set track_y $net [expr {$step * $track_pitch}]
+}
+set shield_y [list [expr {-2 * $track_pitch}] [expr {2 * $track_pitch}]]
 
 # Gate tracks in the channel above rows 0 and 2
 set gate_order {ia1 ia2 ib1 ib2 qa1 qa2 qb1 qb2}
-set gate_track_base  5.2
-set gate_track_pitch 1.0
 set channel_y [list [expr {[lindex $row_y 0] + $gate_track_base}] [expr {[lindex $row_y 2] + $gate_track_base}]]
-set tap_y [list [expr {[lindex $row_y 1] + 5.2}] [expr {[lindex $row_y 3] + 5.2}]]
+set tap_y [list [expr {[lindex $row_y 1] + $gate_track_base}] [expr {[lindex $row_y 3] + $gate_track_base}]]
 
 # Gate spines, A1/B1 nets on the left and their partners mirrored on the right.
 # The spines are spread out, with the I spines kept apart from the Q spines,
@@ -133,7 +142,7 @@ set output_x [dict create bb_ip [segment_x 14] bb_in [segment_x 1] bb_qp [segmen
 # Ring, inner and outer edges
 set ring_left   [expr {[segment_x -1] - 5.0}]
 set ring_right  [expr {[segment_x 16] + 5.0}]
-set ring_bottom -7.0
+set ring_bottom [expr {-$half - 3.0}]
 set ring_width  1.0
 
 set first_row_x [expr {-4.5 * $unit_pitch}]
@@ -153,8 +162,9 @@ for {set row 0} {$row < 4} {incr row} {
             foreach offset {-0.54 0.0 0.54} {
                 via1 [expr {$x + $offset}] $y0
             }
-            rect metal1 [expr {$x + $turn * 0.125}] [expr {$y0 + $turn * 4.16}] [expr {$x + $turn * 0.655}] [expr {$y0 + $turn * 4.39}]
-            rect metal1 [expr {$x + $turn * 0.425}] [expr {$y0 + $turn * 3.9}]  [expr {$x + $turn * 0.655}] [expr {$y0 + $turn * 4.39}]
+            set strap_top [expr {$y0 + $turn * ($half + 0.39)}]
+            rect metal1 [expr {$x + $turn * 0.125}] [expr {$y0 + $turn * ($half + 0.16)}] [expr {$x + $turn * 0.655}] $strap_top
+            rect metal1 [expr {$x + $turn * 0.425}] [expr {$y0 + $turn * ($half - 0.1)}]  [expr {$x + $turn * 0.655}] $strap_top
             continue
         }
         set device [lindex $devices [expr {$column - 1}]]
@@ -168,7 +178,7 @@ for {set row 0} {$row < 4} {incr row} {
         # Gate riser to the device's track in the channel
         set gate_y [expr {[lindex $channel_y $channel] + [lsearch $gate_order $device] * $gate_track_pitch}]
         set riser_x [expr {$x + $turn * 0.27}]
-        rect metal1 [expr {$riser_x - 0.145}] [expr {$y0 + $turn * 4.16}] [expr {$riser_x + 0.145}] $gate_y
+        rect metal1 [expr {$riser_x - 0.145}] [expr {$y0 + $turn * ($half + 0.16)}] [expr {$riser_x + 0.145}] $gate_y
         via1 $riser_x $gate_y
         dict lappend gate_reach "$channel $device" $riser_x
     }
@@ -186,7 +196,7 @@ for {set row 0} {$row < 4} {incr row} {
         }
         via2 $line $y
     }
-    hwire metal2 [expr {$ring_left + 0.5}] [expr {$ring_right - 0.5}] $y0 0.6
+    hwire metal2 [expr {$ring_left + 0.5}] [expr {$ring_right - 0.5}] $y0 0.4
     via1 [expr {$ring_left + 0.5}] $y0
     via1 [expr {$ring_right - 0.5}] $y0
     foreach offset $shield_y {
@@ -295,7 +305,7 @@ dict for {load order} $series {
     vwire metal1 $x [expr {$load_y - $head_top + 0.5}] $output_y 0.5
     via1 $x $output_y
     via2 $x $output_y
-    vwire metal3 $x -3.5 $output_y 0.6
+    vwire metal3 $x [expr {[dict get $track_y bb_qn] + 0.1}] $output_y 0.6
 }
 
 # Dummy segments to vss at both ends
