@@ -1,0 +1,121 @@
+.. ==============================================================================
+.. notes_h5.rst  mixer core layout for the 8 um2 device
+.. ==============================================================================
+
+1 Mixer core layout for the 8 um2 device
+========================================
+
+Each mixer device is four units of two fingers of W=4 L=0.25, and
+layout/mixer_core.tcl draws every unit from the kit's nfet_01v8 generator with
+w 4, nf 2 and l 0.25. The floorplan is the one of the W=8 core: four rows of
+eight units between end dummies, rows 1 and 3 turned to face one gate channel
+a pair, the spines and the R_L array unchanged. Every height in the array is
+taken from one variable, half (2.0 um), the distance from the row centre to
+the diffusion edge, because the generator moves the gate contacts, the
+contact metal and the diffusion edge with it and leaves the widths alone.
+
+1.1 Derived geometry
+--------------------
+
+The heights that follow half are listed below in um, with the values of the
+W=8 core (half 4.0) for comparison. The output and vss tracks stand at
+multiples of a track pitch of 0.3 half, so bb_ip mirrors bb_in and bb_qp
+mirrors bb_qn about the vss track, and the vss shields stay between the I and
+Q outputs.
+
+======================================  ==================  =========  =========
+Item                                    Expression          half 4.0   half 2.0
+======================================  ==================  =========  =========
+Poly bar joining the fingers            half + 0.13 to 0.44 4.13       2.13
+Enlarged bottom contact pad             -(half + 0.48)      -4.48      -2.48
+Gate riser and dummy strap start        half + 0.16         4.16       2.16
+Track pitch                             0.3 half            1.2        0.6
+Tracks bb_qn, bb_in, bb_ip, bb_qp       -3, -1, 1, 3 pitch  -3.6..3.6  -1.8..1.8
+vss shields                             -2, 2 pitch         -2.4, 2.4  -1.2, 1.2
+First gate track, tap strip offset      half + 1.2          5.2        3.2
+Row pitch within a pair                 2 (half + 1.2) + 7  17.4       13.4
+Row pitch across a tap strip            2 half + 2.7        10.7       6.7
+Ring bottom                             -(half + 3.0)       -7.0       -5.0
+======================================  ==================  =========  =========
+
+The vss track over the row centre is drawn 0.4 um wide, not 0.6 um, because
+at a 0.6 um track pitch the wider track would leave 0.1 um to its neighbours
+against the 0.14 um metal2 spacing. The outer tracks sit at 1.8 um, so their
+via1 pads end 0.04 um inside the 2.0 um drain strip.
+
+The core is 129.25 um by 72.45 um (9364 um2, figure mixer_core.area_um2),
+against 129.25 um by 88.45 um (11432 um2) for the W=8 script, measured on its
+GDS. The width is set by the eighteen R_L segments and does not change.
+
+1.2 Results
+-----------
+
+``make layout`` reports no Magic DRC error, and
+``signoff run signoff/core.toml --only drc,lvs,pex`` passes drc (Magic and
+the kit's KLayout deck), lvs and pex. The conversion figures below are each
+from one run of ``signoff sim signoff/core.toml conversion --corner tt`` on
+the extracted core, and with ``--schematic`` on the schematic core.
+
+=======================  ===============  ===============
+Figure at tt             Extracted core   Schematic core
+=======================  ===============  ===============
+gain_db, I               10.471 dB        10.692 dB
+gain_db, Q               10.488 dB        10.698 dB
+quadrature_deg           90.11 deg        89.995 deg
+iq_gain_db               -0.017 dB        -0.006 dB
+supply_ma                12.743 mA        12.800 mA
+=======================  ===============  ===============
+
+The row extracted_iq_balance is met at -0.017 dB, within its 0.2 dB.
+
+The wiring capacitance of each net below is the sum of the coupling
+capacitors on that net in build/extracted/mixer_core.spice, written by
+``signoff extract signoff/core.toml mixer_core``. The W=8 figures come from
+the same extraction of the W=8 core with its own schematic. The pex figure
+mixer_core.wiring_fF is 402.1 fF, against 405.9 fF for the W=8 core.
+
+=======================  ==============  ==============
+Net                      W=4 core (fF)   W=8 core (fF)
+=======================  ==============  ==============
+gia1, gia2               13.16, 13.22    15.45, 15.60
+gib1, gib2               13.31, 13.39    15.60, 15.68
+gqa1, gqa2               14.05, 13.95    16.36, 16.26
+gqb1, gqb2               14.28, 14.23    16.57, 16.39
+bb_ip, bb_in             72.96, 72.94    65.04, 65.04
+bb_qp, bb_qn             50.63, 50.50    55.41, 55.31
+bb_ip to bb_qp           0.99            1.26
+bb_ip to bb_qn           0.64            0.84
+=======================  ==============  ==============
+
+Each gate carries about 2.3 fF less wire than before, because the spines and
+risers are shorter by the 12 um that the rows lost. The Q gates carry about
+0.9 fF more than the I gates, since their spines stand farther out. The I
+outputs gained 8 fF and the Q outputs lost 5 fF. The I tracks are longer
+(55.5 um a row against 41.5 um) and now lie 0.2 um from a vss track on both
+sides, while the outer Q tracks have a shield on one side only. At the 20 MHz
+IF the 22 fF difference against 2.5 kohm of load shifts the phase by less
+than a millidegree.
+
+1.3 Failures and observations
+-----------------------------
+
+*Fault patch offset.* The redraw added ten lines ahead of the load array,
+so ``patch -p1 --dry-run`` applied tests/faults/core_rl_segment.patch with an
+offset. The hunk now starts at line 258. On a scratch copy of the project the
+patched layout passes drc and fails lvs on XRLIP_1 (L=29.37 in the layout
+against 39.16 in the schematic).
+
+*Bench without its subcircuit copies.* The first extracted conversion run
+stopped with no file build/subckt/bias_gen.spice, because only
+``make netlists`` had been run. ``make subckts`` writes those copies.
+
+*Quadrature of the extracted core.* The extracted core reads 90.11 deg at tt
+against 89.995 deg for the schematic core. In development decks built from
+the signoff run folder, the unchanged extracted core gave 90.097 deg, moving
+the sixteen I to Q gate coupling capacitors to vss gave 90.060 deg and the
+same edit on the four I to Q output capacitors gave 90.098 deg. The gate
+coupling therefore accounts for about a third of the offset and the output
+coupling for none, and the rest follows the gate wiring itself. The same
+gate edit turned the I/Q gain difference from -0.015 dB to +0.010 dB. No
+limit of the specification applies to the quadrature, and the offset is left
+in the layout.
