@@ -14,9 +14,9 @@ PYTHON_EXE ?= $(PYTHON)
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all setup netlists subckts layout layout-plot test typical check clean
+.PHONY: all setup netlists subckts layout layout-plot test typical check crossings clean
 
-all: netlists
+all: netlists subckts layout
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -63,11 +63,32 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-typical: setup netlists
+typical: setup netlists layout
 	signoff sim signoff/farlow.toml conversion --corner tt
 
-check: setup netlists
+check: setup all
 	signoff run signoff/farlow.toml
+	signoff run signoff/core.toml
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+# Each block's shortest bench at each crossing, one run at a time. A bench
+# that fails is logged and the rest still run, so the summary lists failures.
+CROSSINGS       := ss_cold_high_supply ff_hot_low_supply ss_hot_passives_low ss_cold_passives_low \
+                   ff_cold_passives_high_low_supply ff_cold_passives_high
+CROSSING_BENCHES := conversion startup stability gate_bias
+
+crossings: setup all
+	@mkdir -p build/crossings
+	@rm -f build/crossings/summary.txt
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  log=build/crossings/$$bench.$$corner.log; \
+	  signoff sim crossings/farlow_crossings.toml $$bench --corner $$corner --samples 0 > $$log 2>&1; \
+	  echo "== $$bench $$corner exit $$?" >> build/crossings/summary.txt; \
+	  grep -E '^(row|$$bench )' $$log >> build/crossings/summary.txt; \
+	done; done
+	@cat build/crossings/summary.txt
 
 clean:
 	rm -rf build
