@@ -37,17 +37,17 @@ xbuf180 vdd vss en lo_180 lo_in lo_buffer
 xbuf90  vdd vss en lo_90  lo_qp lo_buffer
 xbuf270 vdd vss en lo_270 lo_qn lo_buffer
 
-xgia1 lo_ip rf  vb_mix gia1 vdd vss gate_coupler
-xgia2 lo_in rf  vb_mix gia2 vdd vss gate_coupler
-xgib1 lo_in vss vb_mix gib1 vdd vss gate_coupler
-xgib2 lo_ip vss vb_mix gib2 vdd vss gate_coupler
-xgqa1 lo_qp rf  vb_mix gqa1 vdd vss gate_coupler
-xgqa2 lo_qn rf  vb_mix gqa2 vdd vss gate_coupler
-xgqb1 lo_qn vss vb_mix gqb1 vdd vss gate_coupler
-xgqb2 lo_qp vss vb_mix gqb2 vdd vss gate_coupler
+xgia1 lo_ip rf  vb_mix gia1 vdd vss vctl tie en_b gate_coupler
+xgia2 lo_in rf  vb_mix gia2 vdd vss vctl tie en_b gate_coupler
+xgib1 lo_in vss vb_mix gib1 vdd vss vctl tie en_b gate_coupler
+xgib2 lo_ip vss vb_mix gib2 vdd vss vctl tie en_b gate_coupler
+xgqa1 lo_qp rf  vb_mix gqa1 vdd vss vctl tie en_b gate_coupler
+xgqa2 lo_qn rf  vb_mix gqa2 vdd vss vctl tie en_b gate_coupler
+xgqb1 lo_qn vss vb_mix gqb1 vdd vss vctl tie en_b gate_coupler
+xgqb2 lo_qp vss vb_mix gqb2 vdd vss vctl tie en_b gate_coupler
 
 xcore vdd vss gia1 gia2 gib1 gib2 gqa1 gqa2 gqb1 gqb2 bb_ip bb_in bb_qp bb_qn mixer_core
-xbias vdd vss en vb_mix vbp bias_gen
+xbias vdd vss en beta shift vb_mix vbp vctl tie en_b beta shift bias_gen
 xcmi  vdd vss en vbp vref_cm sense_ip sense_in bb_ip bb_in cm_loop
 xcmq  vdd vss en vbp vref_cm sense_qp sense_qn bb_qp bb_qn cm_loop
 

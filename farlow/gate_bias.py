@@ -1,35 +1,49 @@
 # ==============================================================================
-# gate_bias.py  gate mean shift from the bias-path rectification
+# gate_bias.py  gate mean shift and R_G from the bias-path current
 # ==============================================================================
 
+import re
+
 import numpy as np
-from scipy.optimize import brentq
 
 from .tone import MeasurementError
 
-LO_SHARE = 0.25
+
+def printed_series(text, name):
+    """Every value printed as 'name = number' in a run log, in order."""
+    values = []
+    for number in re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text):
+        try:
+            values.append(float(number))
+        except ValueError:
+            raise MeasurementError(f"{name} = {number} is not a number") from None
+    return np.asarray(values)
 
 
-def cycle_current(offsets, currents, shift, swing):
-    """Mean bias-path current over an LO cycle with the gate at shift +- swing for half a cycle each."""
-    high, low = shift + swing, shift - swing
-    if low < offsets[0] or high > offsets[-1]:
-        raise MeasurementError(f"the sweep from {offsets[0]:.3f} to {offsets[-1]:.3f} V does not reach "
-                               f"{low:.3f} and {high:.3f} V")
-    return (np.interp(high, offsets, currents) + np.interp(low, offsets, currents)) / 2
+def balance(offsets, currents):
+    """Gate offset at which the mean bias-path current is zero, and R_G there.
 
-
-def gate_shift(offsets, currents, swing):
-    """Gate mean, relative to the bias, at which the bias path carries no mean current."""
+    offsets are gate means less vb_mix and currents the mean bias-path current
+    out of the gate at each, in any order. The zero is found between the
+    bracketing pair, and R_G is that pair's offset step over its current step.
+    """
     offsets = np.asarray(offsets, dtype=float)
     currents = np.asarray(currents, dtype=float)
-    if offsets.size < 3 or offsets.size != currents.size or np.any(np.diff(offsets) <= 0):
-        raise MeasurementError("the bias-path sweep needs rising offsets, each with its current")
-    reach = min(offsets[-1] - swing, -offsets[0] - swing)
-    if reach <= 0:
-        raise MeasurementError(f"the sweep is narrower than the swing of {swing:.3f} V")
-    low, high = -reach, reach
-    at_low, at_high = cycle_current(offsets, currents, low, swing), cycle_current(offsets, currents, high, swing)
-    if np.sign(at_low) == np.sign(at_high):
-        raise MeasurementError(f"the mean bias-path current keeps one sign from {low:.3f} to {high:.3f} V")
-    return brentq(lambda shift: cycle_current(offsets, currents, shift, swing), low, high, xtol=1e-7)
+    if offsets.size < 2 or offsets.size != currents.size:
+        raise MeasurementError(f"{offsets.size} offsets and {currents.size} currents, not two or more pairs")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(currents))):
+        raise MeasurementError("an offset or a current is not finite")
+
+    order = np.argsort(offsets)
+    offsets, currents = offsets[order], currents[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("two steps gave the same gate offset")
+    for index in range(offsets.size - 1):
+        low, high = currents[index], currents[index + 1]
+        if low <= 0 <= high and high > low:
+            step = offsets[index + 1] - offsets[index]
+            shift = offsets[index] - low * step / (high - low)
+            return shift, step / (high - low)
+    if np.any(np.diff(currents) <= 0):
+        raise MeasurementError("the bias-path current does not rise with the gate offset")
+    raise MeasurementError(f"the bias-path current keeps one sign from {offsets[0]:.4g} to {offsets[-1]:.4g}")

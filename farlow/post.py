@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import compression, drive, gate_bias, iq, noise, raw, tone
+from . import compression, drive, gate_bias, iq, noise, raw, settle, tone
 from .tone import IF_HZ, LO_HZ, RF_HZ, WINDOW_S, MeasurementError
 
 # ------------------------------------------------------------------------------
@@ -23,6 +23,9 @@ MISMATCH_START    = 40 * NS
 MISMATCH_OFFSET   = 95 * NS
 COMPRESSION_FIRST = 40 * NS
 COMPRESSION_STEP  = 55 * NS
+STARTUP_ENABLE    = 18e-6
+STARTUP_LO_PERIOD = 20 / LO_HZ
+GATE_TOLERANCE    = 10e-3
 
 # one gate of pair A and one of pair B
 GATES             = ("v(xdut.gia1)", "v(xdut.gib1)")
@@ -184,11 +187,27 @@ def noise_bench(folder):
 
 
 def gate_bias_bench(folder):
-    plot = raw.read_plot(folder / "gate_bias.raw")
-    if len(plot.names) != 3:
-        raise MeasurementError(f"gate_bias.raw holds {', '.join(plot.names)}, not a scale, an offset and a current")
-    swing = gate_bias.LO_SHARE * supply_volts() / 2
-    emit("gate_shift_mv", gate_bias.gate_shift(plot.data[1].real, plot.data[2].real, swing) * 1e3)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no run log")
+    text = log.read_text(errors="replace")
+    offsets = gate_bias.printed_series(text, "offset_mv")
+    currents = gate_bias.printed_series(text, "current_pa")
+    if offsets.size < 3:
+        raise MeasurementError(f"the run log holds {offsets.size} offset steps, fewer than three")
+    shift_mv, resistance = gate_bias.balance(offsets, currents)
+    emit("gate_shift_mv", shift_mv)
+    emit("rg_mohm", resistance * 1e-3 / 1e-12 / 1e6)
+
+
+def startup(folder):
+    plot = raw.read_plot(folder / "startup.raw", "tran")
+    gates = [name for name in plot.names if re.fullmatch(r"v\(xdut\.g[iq][ab][12]\)|xdut\.g[iq][ab][12]", name)]
+    if len(gates) != 8:
+        raise MeasurementError(f"startup.raw holds {len(gates)} mixer gates, not 8")
+    times = [settle.settle_time(plot.scale, plot[name], STARTUP_ENABLE, STARTUP_LO_PERIOD, GATE_TOLERANCE)
+             for name in gates]
+    emit("gate_settle_us", max(times) * 1e6)
 
 
 BENCHES = {
@@ -197,6 +216,7 @@ BENCHES = {
     "mismatch":    mismatch,
     "noise":       noise_bench,
     "gate_bias":   gate_bias_bench,
+    "startup":     startup,
 }
 
 

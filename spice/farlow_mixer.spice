@@ -7,7 +7,8 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-xbias     vdd vss en vb_mix vbp                          bias_gen
+* The loop breaks of bias_gen (beta, shift) are joined here and nowhere else.
+xbias     vdd vss en beta shift vb_mix vbp vctl tie en_b beta shift bias_gen
 
 * ------------------------------------------------------------------------------
 * LO buffers
@@ -21,14 +22,14 @@ xbuf_qn   vdd vss en lo_270 lo_qn                        lo_buffer
 * Gate couplers
 * ------------------------------------------------------------------------------
 * Pair B takes rf on vss, so that its C_RF is the dummy C_D.
-xgate_ia1 lo_ip rf  vb_mix gia1 vdd vss                  gate_coupler
-xgate_ia2 lo_in rf  vb_mix gia2 vdd vss                  gate_coupler
-xgate_ib1 lo_in vss vb_mix gib1 vdd vss                  gate_coupler
-xgate_ib2 lo_ip vss vb_mix gib2 vdd vss                  gate_coupler
-xgate_qa1 lo_qp rf  vb_mix gqa1 vdd vss                  gate_coupler
-xgate_qa2 lo_qn rf  vb_mix gqa2 vdd vss                  gate_coupler
-xgate_qb1 lo_qn vss vb_mix gqb1 vdd vss                  gate_coupler
-xgate_qb2 lo_qp vss vb_mix gqb2 vdd vss                  gate_coupler
+xgate_ia1 lo_ip rf  vb_mix gia1 vdd vss vctl tie en_b     gate_coupler
+xgate_ia2 lo_in rf  vb_mix gia2 vdd vss vctl tie en_b     gate_coupler
+xgate_ib1 lo_in vss vb_mix gib1 vdd vss vctl tie en_b     gate_coupler
+xgate_ib2 lo_ip vss vb_mix gib2 vdd vss vctl tie en_b     gate_coupler
+xgate_qa1 lo_qp rf  vb_mix gqa1 vdd vss vctl tie en_b     gate_coupler
+xgate_qa2 lo_qn rf  vb_mix gqa2 vdd vss vctl tie en_b     gate_coupler
+xgate_qb1 lo_qn vss vb_mix gqb1 vdd vss vctl tie en_b     gate_coupler
+xgate_qb2 lo_qp vss vb_mix gqb2 vdd vss vctl tie en_b     gate_coupler
 
 * ------------------------------------------------------------------------------
 * Mixer core

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_gate_bias.py  gate mean shift from bias-path rectification
+# test_gate_bias.py  gate mean shift and R_G from the bias-path current
 # ==============================================================================
 
 import numpy as np
@@ -7,33 +7,54 @@ import pytest
 
 from farlow import gate_bias
 
-OFFSETS = np.arange(-0.45, 0.4505, 0.001)
-THERMAL = 0.020
+# a 100 Mohm path whose current is zero at +2 mV: 10 pA a mV
+OFFSETS = np.array([-25.0, -9.0, 6.0, 21.0])
+CURRENTS = (OFFSETS - 2.0) * 10.0
 
 
-def test_symmetric_path_does_not_shift():
-    currents = 1e-12 * np.sinh(OFFSETS / THERMAL)
-    assert gate_bias.gate_shift(OFFSETS, currents, 0.175) == pytest.approx(0.0, abs=1e-4)
+def test_known_shift_and_resistance():
+    shift, resistance = gate_bias.balance(OFFSETS, CURRENTS)
+    assert shift == pytest.approx(2.0, abs=1e-9)
+    assert resistance * 1e3 == pytest.approx(100.0, rel=1e-9)
 
 
-def test_one_sided_path_shifts_down():
-    # a one-sided exponential settles where exp(s/U) and exp(-s/U) balance about the mean
-    currents = 1e-12 * (np.exp(OFFSETS / THERMAL) - 1)
-    expected = -THERMAL * np.log(np.cosh(0.175 / THERMAL))
-    assert expected == pytest.approx(-0.161, abs=2e-3)
-    assert gate_bias.gate_shift(OFFSETS, currents, 0.175) == pytest.approx(expected, abs=2e-3)
+def test_negative_shift_keeps_its_sign():
+    shift, _ = gate_bias.balance(OFFSETS, (OFFSETS + 3.0) * 10.0)
+    assert shift == pytest.approx(-3.0, abs=1e-9)
 
 
-def test_reversed_path_shifts_up():
-    currents = -1e-12 * (np.exp(-OFFSETS / THERMAL) - 1)
-    assert gate_bias.gate_shift(OFFSETS, currents, 0.175) == pytest.approx(0.161, abs=3e-3)
+def test_order_of_steps_does_not_matter():
+    reverse = gate_bias.balance(OFFSETS[::-1], CURRENTS[::-1])
+    assert reverse == pytest.approx(gate_bias.balance(OFFSETS, CURRENTS))
 
 
-def test_sweep_narrower_than_swing_fails():
-    with pytest.raises(gate_bias.MeasurementError, match="narrower"):
-        gate_bias.gate_shift(OFFSETS, np.sinh(OFFSETS), 0.5)
+def test_resistance_comes_from_the_bracketing_pair():
+    currents = np.array([-400.0, -90.0, 60.0, 400.0])
+    shift, resistance = gate_bias.balance(OFFSETS, currents)
+    assert shift == pytest.approx(-9.0 + 90.0 * 15.0 / 150.0)
+    assert resistance == pytest.approx(15.0 / 150.0)
 
 
 def test_one_signed_current_fails():
     with pytest.raises(gate_bias.MeasurementError, match="one sign"):
-        gate_bias.gate_shift(OFFSETS, np.full_like(OFFSETS, 1e-9), 0.2)
+        gate_bias.balance(OFFSETS, OFFSETS * 10.0 + 500.0)
+
+
+def test_falling_current_fails():
+    with pytest.raises(gate_bias.MeasurementError, match="does not rise"):
+        gate_bias.balance(OFFSETS, -CURRENTS)
+
+
+def test_missing_current_fails():
+    with pytest.raises(gate_bias.MeasurementError, match="pairs"):
+        gate_bias.balance(OFFSETS, CURRENTS[:3])
+
+
+def test_garbled_log_fails():
+    with pytest.raises(gate_bias.MeasurementError, match="not a number"):
+        gate_bias.printed_series("offset_mv = 1.0\noffset_mv = 2.0x\n", "offset_mv")
+
+
+def test_log_series_in_order():
+    text = "offset_mv = -2.5e+01\ncurrent_pa = -3.0e+02\noffset_mv = 6.0\n"
+    assert list(gate_bias.printed_series(text, "offset_mv")) == [-25.0, 6.0]
