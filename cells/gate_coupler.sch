@@ -19,17 +19,17 @@ C {devices/ipin.sym} -380 -60 0 0 {name=p9 lab=en_b}
 T {vdd carries no device. vss takes the power-down
 pull of the gate and the divider plates} -380 -20 0 0 0.15 0.15 {}
 T {Coupling} -100 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -300 0 0 {name=C_RF model=cap_mim_m3_1 W=12.9 L=12.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -300 0 0 {name=C_RF model=cap_mim_m3_1 W=10.05 L=10.05 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -60 -330 0 1 {name=l1 lab=g}
 C {devices/lab_pin.sym} -60 -270 0 1 {name=l2 lab=rf}
-T {340 fF at tt, four times the 85 fF C_gg
-of the 16 um2 device at LO high, so
-a = 0.60 with C_tot near 572 fF.
-Bottom plate on rf} -30 -330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -300 0 0 {name=C_LO model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+T {208 fF at tt, four times the 52 fF C_g
+of the 8 um2 device averaged over the
+gate swing, so a = 0.59 with C_tot near
+352 fF. Bottom plate on rf} -30 -330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -300 0 0 {name=C_LO model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -330 0 1 {name=l3 lab=g}
 C {devices/lab_pin.sym} 240 -270 0 1 {name=l4 lab=lo}
-T {143 fF at tt, b = 0.25: a full-rail LO
+T {88 fF at tt, b = 0.25: a full-rail LO
 turns the LO-low device off at ss_hot,
 1.4 V. Bottom plate on lo, so its
 substrate parasitic loads the buffer} 270 -330 0 0 0.15 0.15 {}
