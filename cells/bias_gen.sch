@@ -102,12 +102,12 @@ C {devices/lab_pin.sym} 220 420 0 0 {name=l53 lab=vbp}
 C {devices/lab_pin.sym} 260 450 0 1 {name=l54 lab=rep}
 C {devices/lab_pin.sym} 260 420 0 1 {name=l55 lab=vdd}
 T {14 units, about 0.23 mA: one mixer unit at 0.93 mA a device} 300 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 420 0 0 {name=M15 L=0.25 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 420 0 0 {name=M15 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 600 390 0 1 {name=l56 lab=rep}
 C {devices/lab_pin.sym} 560 420 0 0 {name=l57 lab=rep}
 C {devices/lab_pin.sym} 600 450 0 1 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 600 420 0 1 {name=l59 lab=vss}
-T {replica: one unit of the mixer device, LO high} 640 460 0 0 0.15 0.15 {}
+T {replica: one W=8 unit of the mixer device, LO high} 640 460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 920 420 0 0 {name=R3 W=0.35 L=24.71 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 920 390 0 1 {name=l60 lab=rep}
 C {devices/lab_pin.sym} 920 450 0 1 {name=l61 lab=vb_mix}
