@@ -92,6 +92,7 @@ def conversion(folder):
     emit("gain_db", tone.db(tone_i / rf))
     emit("gain_db", tone.db(tone_q / rf))
     emit("quadrature_deg", iq.quadrature_deg(tone_i, tone_q))
+    emit("iq_gain_db", iq.gain_mismatch_db(tone.db(tone_i / rf), tone.db(tone_q / rf)))
     emit("supply_ma", -window_mean(time, plot["i(vsup)"], start, WINDOW_S) * 1e3)
     for positive, negative in (("v(bb_ip)", "v(bb_in)"), ("v(bb_qp)", "v(bb_qn)")):
         emit("output_cm_v", window_mean(time, (plot[positive] + plot[negative]) / 2, start, WINDOW_S))

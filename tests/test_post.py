@@ -36,6 +36,7 @@ def test_conversion_figures(conversion_folder):
     assert done.returncode == 0, done.stderr
     assert figures["gain_db"] == pytest.approx([20 * np.log10(3.0), 20 * np.log10(1.5)], abs=0.01)
     assert figures["quadrature_deg"] == pytest.approx([90.0], abs=0.1)
+    assert figures["iq_gain_db"] == pytest.approx([20 * np.log10(2.0)], abs=0.01)
     assert figures["supply_ma"] == pytest.approx([2.0], rel=1e-3)
     assert figures["lo_buffer_ma"] == pytest.approx([1.5], rel=1e-3)
     assert figures["output_cm_v"] == pytest.approx([0.55, 0.56], abs=1e-4)
