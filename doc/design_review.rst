@@ -168,3 +168,142 @@ held for the plan as written.
        same transient.
      - compression bench; test of a design already 0.3 dB down at -24 dBm
      - met: reference at -40 dBm, refused otherwise
+
+1.3 Review of the first cut
+---------------------------
+
+The first cut of the whole circuit was run at every corner and its failures
+were traced to the causes in the following table. The revised plan was then
+read again by one reviewer who had no part in it, by hand calculation, and
+DR-22 to DR-26 are that reader's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 21 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-13
+     - At ss_hot the stage before the last buffer stage swings 0.42 to 1.43 V,
+       so the buffer output swings 0.44 V, the gate 0.079 V and the gain is
+       2.2 dB. A larger C_LO makes it worse.
+     - blocker
+     - Every buffer stage is sized at 1.4 V on the slow process for a rail to
+       rail swing into its real load, and the conversion bench prints the
+       buffer output swing.
+     - lo_buffer_swing row (90% of vdd) at every corner
+     - @DR13
+   * - DR-14
+     - At tt the LO-high mixer devices give 91% of the output noise at 20 MHz
+       (70% flicker, 20% channel thermal) and the estimate is 23.3 dB.
+     - blocker
+     - Gate area, RF share and gm_on are budgeted for flicker against the LO
+       power, the bleeders are degenerated, and the estimate freezes the gates
+       at 16 phases of the same run's waveforms.
+     - noise bench at every corner with its shares, and tests of the phase
+       combination
+     - @DR14
+   * - DR-15
+     - The constant-gm reference halves at -40 C while R_L's current does not,
+       so the common mode is 1.167 V at ss_cold and 0.84 V at ff, -40 C,
+       1.4 V, resistors high.
+     - blocker
+     - The CM loop adds current through PMOS bleeders and takes it through
+       constant NMOS sinks whose current follows R_L's.
+     - output_common_mode rows at each corner's supply and at 1.4 V, and the
+       crossing runs
+     - @DR15
+   * - DR-16
+     - At ss_cold the pfet chain of R_G carries under a femtoampere, so
+       nothing sets the gate DC and the gates would settle in seconds.
+     - major
+     - R_G is one nfet in weak inversion whose source end and gate follow
+       the LO, held between 40 Mohm and 1 Gohm, with a linear start-up tie.
+     - gate_bias_resistance row and gate_settling row at every corner
+     - @DR16
+   * - DR-17
+     - Gates first settled at vb_mix stay at 0.68 V after en falls and the
+       supply draws 271 uA at tt. The startup bench never charged them.
+     - blocker
+     - en low pulls every gate to vss through stacked nfets, and the startup
+       bench settles the gates before en falls.
+     - power_down_current row at every corner
+     - @DR17
+   * - DR-18
+     - With en low the W=40 output PMOS of the four buffers leak 12.4 uA at
+       ff_hot.
+     - minor
+     - The buffers are powered down through L=0.18 headers, so no wide device
+       is off with full vdd across it.
+     - power_down_current row at ff_hot
+     - @DR18
+   * - DR-19
+     - The mismatch bench ties every sample's gate mean to vb_mix. At ff_cold
+       +10 mV on one gate moves the I offset by 36 mV.
+     - major
+     - Each sample finds its own eight gates' zero-mean-current points by DC
+       and the transient starts every gate there.
+     - mismatch bench at tt, ss_cold and ff_cold
+     - @DR19
+   * - DR-20
+     - The noise, stability and gate_bias benches hold the gates at 0.25 of
+       vdd, while the circuit gives 0.23 at tt and 0.06 at ss_hot.
+     - major
+     - Each bench takes the gate levels from its own transient of the
+       circuit at that corner.
+     - noise and stability benches at every corner
+     - @DR20
+   * - DR-21
+     - bias_gen's replica and level-shift loops are feedback amplifiers with
+       no stability figure.
+     - major
+     - The stability bench breaks every loop and prints its margin and
+       crossover.
+     - cm_phase_margin row, which judges every loop's pm_deg
+     - @DR21
+   * - DR-22
+     - One gate mean moves its output by about 3.6 V/V at ff_cold, so four
+       gates at 10 mV take 107 mV of the 100 mV offset limit.
+     - major
+     - Each gate's rectification and mismatch shift stay within 3 mV at
+       3 sigma, and the offset budget carries the term.
+     - gate_bias_shift_mismatch row at 3 mV; mismatch bench with each
+       sample's own gate shifts
+     - @DR22
+   * - DR-23
+     - With an R_G of 5 Mohm, Re{Z_gate} is 103 ohm at ss_hot and R_G alone
+       takes the noise figure to about 18.4 dB.
+     - major
+     - R_G of 40 Mohm or more hot, and R_G's noise combined as slow against
+       the LO.
+     - gate_bias_resistance row; R_G's share in the noise bench
+     - @DR23
+   * - DR-24
+     - A bare switch to vb_mix either stops the gate swing and traps the mean
+       or rectifies it by about 25 mV, and the gate is still 16 mV off at
+       20 us.
+     - major
+     - The tie is a 200 kohm res_high_po through a switch, linear and far
+       above the gate reactance.
+     - gate_settling row at every corner
+     - @DR24
+   * - DR-25
+     - Buffers strong enough for ss_hot and four outputs at 1 mA take the
+       supply to about 11.2 mA at tt.
+     - major
+     - The buffers are sized at ss_hot first, and the core is budgeted
+       against what is left (9.4 mA in all).
+     - supply_current row; lo_buffer_ma of the conversion bench at tt
+     - @DR25
+   * - DR-26
+     - I_RL/I_dev spans about 6 to 1 over the corners and crossings, while a
+       bleeder share of 10 to 70% spans 3 to 1.
+     - major
+     - As DR-15, a loop that adds and takes current. The crossings include
+       ff, -40 C, 1.98 V, resistors high.
+     - output_common_mode rows and the crossing runs
+     - @DR26
