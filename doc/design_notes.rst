@@ -124,3 +124,222 @@ the start, measures the gain first and takes the offset after RF stops at
 two falling at t = 0 made the settling switches dump charge into vb_mix
 (+60 mV). The noise bench now starts its LO phases as the other benches do,
 four up and four down, and vb_mix moves by about 8 mV.
+
+2 Corners and the drawn core
+============================
+
+The failures below were met while the corners were closed and the core was
+drawn. Figures are from schematic simulation, or from the extracted core where
+that is named, in single-bench runs of the project's benches
+(``signoff sim``) or in development decks where the note says so. The sizes
+named are those of the run that showed the failure, and some have changed
+since.
+
+2.1 LO buffers and gate drive
+-----------------------------
+
+*Buffer current with the 16 um2 device.* Buffers sized for full swing at
+ss_cold into the gate network of a 16 um2 device drew 11.7 mA at tt, and the
+whole circuit 15.3 mA. The load alone costs 4 x 225 fF x 1.8 V x 2.42 GHz =
+3.9 mA, and the output stage with the second stage adds about twice that
+again. Trims of the output or second stage saved 2 to 6% of the buffer current
+and cut the ss_cold swing to 92%. The mixer device was halved to 8 um2 and the
+couplers and buffers were scaled with it.
+
+*Duty-cycle collapse at 1.4 V.* At ss_cold and ss_hot each inverter's slow edge
+narrows the pulse that the next stage sees, and a chain near its limit loses
+the pulse altogether. For example, widening the NAND NMOS from 6 to 8 um took
+the ss_cold swing from 96% to 68% in a development deck, and a first-stage
+header twice the PMOS width left the output at 0 V at ss_hot. The taper was
+made a fanout near 2.2 with a p/n ratio near 5 in every inverter. The first
+stage's header is four times its PMOS width, and every size was checked at
+ss_cold and ss_hot together.
+
+*Model failure on two-finger NMOS.* nfet_01v8 at L = 0.15 with nf = 2 and
+fingers of 3 or 3.4 um, and with nf = 3 and 2 um fingers, stops ngspice with
+a negative Pclm at the ff corners (also at tt for 2 um fingers). The buffer
+uses 4 um fingers, or a single finger up to 7 um.
+
+*PMOS leakage at L = 0.15.* pfet_01v8 at L = 0.15 with V_GS = 0 leaks about
+98 nA/um at ff_hot, 1.98 V, against 0.5 nA/um at L = 0.18. The buffer without
+headers leaked 10 uA a buffer in a development deck. Headers of L = 0.15 still
+let 0.58 uA a buffer through, and headers of L = 0.18 let 22 nA through. The
+headers are therefore L = 0.18.
+
+*Buffer current in the deck against the bench.* A development deck with a
+20 kohm gate bias and drains held at 0.55 V read 20% less buffer current
+at tt than the conversion bench. Sizes were chosen in the deck and every
+figure above is from the bench.
+
+2.2 Bias, common mode and gate bias path
+----------------------------------------
+
+*Sinks that halve with the devices.* The first sinks mirrored the beta
+multiplier, so at ss_cold they fell with the mixer devices while R_L's
+current did not, and the output stayed at 1.10 V with the bleeders off. The
+sink reference was moved to a res_high_po from vdd, so that it follows R_L.
+
+*Sinks too small.* At 0.84 times R_L's current the output was 0.656 V at
+ss_cold and 0.683 V at ff_cold with the bleeders off. The reference resistor
+was cut from 70 kohm to 48 kohm.
+
+*Bleeder out of headroom at 1.4 V.* With the LO frozen high at ss_cold and
+ss_hot, the bleeders of W = 280 and then 400 at L = 0.5 needed more gate drive
+than the OTA gives, its output sat at 0.11 V and the loop gain fell to 14 to
+15 dB. The bleeders became W = 640, L = 0.25, with 120 ohm of degeneration in
+place of 200 ohm.
+
+*R_G gate through a coupling cap.* Coupling R_G's gate to r through 9.5 fF
+gave it about half of r's swing. Its gate-source voltage then followed the
+LO, R_G carried 0.3 uA at the LO-low peaks at ff_cold and the gate mean moved
+34 mV in 50 ns. The gate got its own LO divider at about 1.3 times r's share.
+
+*PMOS R_G out of range.* A PMOS R_G needs its gate about 0.8 V below its
+source at ss_cold, which is below vss with vb_mix near 0.6 V, so R_G is an
+nfet with its gate above vb_mix.
+
+*Unsigned device current.* ngspice gives a MOS [id] without the sign of a
+reversed channel, so the first gate_bias runs read a current of one sign at
+every offset. The bench takes the sign from v(g) - v(r).
+
+*vctl pumped by one coupler.* With one coupler, the LO step at the start of
+the run moved vctl through the gate divider, and R_G read 50 mV off. The bench
+has the partner coupler on the complementary LO, as in the core, and the steps
+cancel.
+
+*vctl pre-charge.* Pulling vctl to vdd during the tie drove about 100 uA into
+vb_mix through the vctl replica, lifted vb_mix and the gates to 0.95 V, and
+left them there. The pre-charge was replaced by about 1.5 uA into the
+replica during the tie, and vctl's capacitor was cut to 50 fF.
+
+*Start-up bench run time.* With the LO at 2.42 GHz through the 6 us after en
+and a 0.2 ns step limit the whole-circuit transient ran for many minutes. The
+LO runs at a twentieth of 2.42 GHz in that bench, where the gate reactance
+(2.9 kohm) stays far below the tie and the bootstrap dividers still follow.
+
+*Start from the LO-running gate levels.* The transient benches start each
+gate at its LO-running level while r and rg sit at their DC, so in the
+operating point R_G of every LO-low gate conducts hard, draws about 5 uA from
+vb_mix and pulls it 0.12 V low at ff_cold. With R_S at 50 kohm and 2 pF on
+vb_mix it took 100 ns to recover, past the gates' release, and the gain read
+-0.3 dB at ff_cold. R_S and R_V became 25 kohm and the vb_mix capacitor 0.1 pF,
+so vb_mix recovers in a few ns, and the gain reads 7.7 dB there.
+
+*Supply cost of the sinks.* The sinks carry about R_L's current, so the supply
+at tt rose from 7.8 mA to 10.26 mA with the first sizing. The sink reference
+was raised to 56 kohm, the replica cut from 15 to 14 units and the CM OTA tail
+from 4.5 to 4 units, which gives 9.88 mA. The slow corners hold the common
+mode only because the sinks are this large, since there the LO buffers give
+0.06 to 0.12 V of gate swing and the mixer devices carry almost nothing. Once
+the buffers swing fully at the slow corners, the devices carry their design
+current and the sinks can drop to about a third of R_L's current.
+
+*Crossing of ff, -40 C, 1.98 V and resistors high.* In a development deck of
+the conversion bench at that crossing (ff models, res_high and cap_high), the
+output common mode is 0.563 V with the bleeders at 0.16 mA and the sinks at
+0.50 mA. The first cut's bleeders were off there.
+
+2.3 Mixer core layout
+---------------------
+
+*Cell names with a path.* Magic's ``save build/layout/NAME`` renames the cell
+in memory to the whole path, so the array could not find its unit cells. The
+layout script changes into build/layout first and saves under plain names.
+
+*Via sizes.* In the kit's Magic technology, via1 and via2 are drawn at the cut
+plus its enclosure (0.26 and 0.28 um), while licon and mcon are drawn at the
+cut. The first draw used the bare cut sizes and gave 618 Magic DRC errors.
+
+*Staggered gate contacts.* The nfet_01v8 generator puts the gate contacts of
+two L=0.25 fingers at opposite ends, because two poly contacts do not fit side
+by side. A poly bar joins the fingers above the diffusion and the gate is taken
+from the top contact. The unused bottom contact's metal1 was under the minimum
+area (0.067 against 0.083 um2) and is enlarged in the unit cell.
+
+*Shorted load links.* The first table of top link tracks put two links of
+different loads on one track, which joined three segment ends. LVS reported
+seven resistors against four. The table now gives each of the four
+overlapping links of a half its own track, and the right half mirrors the left.
+
+*Leaves flattened into the core bench.* xschem writes a cell's netlist with
+its .subckt lines commented out. signoff restores them only for listed cells,
+so the core bench, which includes the other leaves as files, failed with an
+unknown subcircuit bias_gen. ``make subckts`` writes copies with the lines
+restored into build/subckt, and bench/core_conversion.sp includes those.
+
+*Gate wiring.* In the first layout each row had its own channel of gate
+tracks, the eight gate spines ran over all four rows at a 1 um pitch and the
+tracks stood at 0.8 um. Each gate carried 21 to 26 fF of wiring, with up to
+6.8 fF to a neighbouring gate, I against Q included. On the extracted core at
+tt the gain was 10.39 dB and the quadrature 90.58 deg, against 10.79 dB and
+89.99 deg with the schematic core in the same bench. Spreading the spines to a
+2 um pitch, with 3 um between the I and Q spines, gave 10.53 dB and 90.06 deg.
+The rows were then turned in pairs to face one shared channel, so each gate
+needs two tracks and a spine half as long, and each gate now carries 15 to
+17 fF.
+
+*Output coupling.* With the rows paired, bb_ip ran beside bb_qp (7.3 fF) and
+the quadrature at tt read 89.88 deg. Moving bb_ip beside bb_qn halved the
+coupling but turned its sign, and the quadrature fell to 89.55 deg. vss
+shield tracks now stand between the output tracks, and the extracted core
+gives 89.95 deg and 10.62 dB for I, 10.64 dB for Q.
+
+*Load resistance of four segments.* Each R_L is drawn as four
+sky130_fd_pr__res_high_po_5p73 segments of L=10.75 (now 9.79), so the drawn length
+matches the schematic's L=43 and LVS matches. The 5p73 model gives each
+segment 68 ohm of contact, so a drawn load is about 2.70 kohm against the
+2.46 kohm of the schematic's single res_high_po, 10% higher. A shorter segment
+would hold the resistance but fail the length match, so the difference is
+left in the extraction.
+
+*Layout hidden in the top-level configuration.* signoff/farlow.toml listed
+farlow_mixer as a cell, and a listed parent hides its child's layout, so
+``signoff sim signoff/farlow.toml conversion`` still simulated the core's
+schematic after the layout key was added. The configuration now lists the
+leaves alone, and bench/rig.spice includes the top level as a file.
+
+*Planted segment fault.* Leaving one R_L segment of bb_ip out, bridged by a
+metal1 strap, is caught by LVS, because the merged bb_ip load is L=32.25
+against 43. signoff then writes no extraction, so the fault entry names LVS.
+With RLIP set to L=32.25 in the schematic of a copy of the project, so that
+signoff writes the extraction, the fault moves the I gain at tt from 10.62 to 10.08 dB and the I/Q balance row from -0.02 to
+-0.57 dB, so that row would catch it too.
+
+*Fault patch offset.* The redraw added ten lines ahead of the load array,
+so ``patch -p1 --dry-run`` applied tests/faults/core_rl_segment.patch with an
+offset. The hunk now starts at line 258. On a scratch copy of the project the
+patched layout passes drc and fails lvs on XRLIP_1 (L=29.37 in the layout
+against 39.16 in the schematic).
+
+*Bench without its subcircuit copies.* The first extracted conversion run
+stopped with no file build/subckt/bias_gen.spice, because only
+``make netlists`` had been run. ``make subckts`` writes those copies.
+
+*Quadrature of the extracted core.* The extracted core reads 90.11 deg at tt
+against 89.995 deg for the schematic core. In development decks built from
+the signoff run folder, the unchanged extracted core gave 90.097 deg, moving
+the sixteen I to Q gate coupling capacitors to vss gave 90.060 deg and the
+same edit on the four I to Q output capacitors gave 90.098 deg. The gate
+coupling therefore accounts for about a third of the offset and the output
+coupling for none, and the rest follows the gate wiring itself. The same
+gate edit turned the I/Q gain difference from -0.015 dB to +0.010 dB. No
+limit of the specification applies to the quadrature, and the offset is left
+in the layout.
+
+2.4 Benches and measurement
+---------------------------
+
+*False operating point in the noise phases.* With only the gates held, the
+operating point of each frozen phase found the common-mode loops and vb_mix at
+states the running circuit never has. The noise bench now also holds the four
+outputs, vb_mix and the two CM OTA outputs at their transient means through
+chokes.
+
+*Redirection in a control line.* A ``>`` inside an ngspice ``if`` in a
+control block redirected output to a file rather than comparing. The noise
+bench compares with ``gt``.
+
+*Probe current sign.* The mismatch bench reads each gate's bias-path current
+through a zero-volt probe, whose current ngspice gives as flowing into its
+positive node. The root of the summed current is taken with that sign.
+

@@ -1,9 +1,9 @@
 .. ==============================================================================
-.. notes_h5.rst  mixer core layout for the 8 um2 device
+.. layout.rst  drawn I/Q mixer core
 .. ==============================================================================
 
-1 Mixer core layout for the 8 um2 device
-========================================
+1 Mixer core layout
+===================
 
 Each mixer device is four units of two fingers of W=4 L=0.25, and
 layout/mixer_core.tcl draws every unit from the kit's nfet_01v8 generator with
@@ -44,8 +44,7 @@ against the 0.14 um metal2 spacing. The outer tracks sit at 1.8 um, so their
 via1 pads end 0.04 um inside the 2.0 um drain strip.
 
 The core is 129.25 um by 72.45 um (9364 um2, figure mixer_core.area_um2),
-against 129.25 um by 88.45 um (11432 um2) for the W=8 script, measured on its
-GDS. The width is set by the eighteen R_L segments and does not change.
+against 129.25 um by 88.45 um (11432 um2) for the earlier W=8 core. The width is set by the eighteen R_L segments and does not change.
 
 1.2 Results
 -----------
@@ -95,27 +94,3 @@ outputs gained 8 fF and the Q outputs lost 5 fF. The I tracks are longer
 sides, while the outer Q tracks have a shield on one side only. At the 20 MHz
 IF the 22 fF difference against 2.5 kohm of load shifts the phase by less
 than a millidegree.
-
-1.3 Failures and observations
------------------------------
-
-*Fault patch offset.* The redraw added ten lines ahead of the load array,
-so ``patch -p1 --dry-run`` applied tests/faults/core_rl_segment.patch with an
-offset. The hunk now starts at line 258. On a scratch copy of the project the
-patched layout passes drc and fails lvs on XRLIP_1 (L=29.37 in the layout
-against 39.16 in the schematic).
-
-*Bench without its subcircuit copies.* The first extracted conversion run
-stopped with no file build/subckt/bias_gen.spice, because only
-``make netlists`` had been run. ``make subckts`` writes those copies.
-
-*Quadrature of the extracted core.* The extracted core reads 90.11 deg at tt
-against 89.995 deg for the schematic core. In development decks built from
-the signoff run folder, the unchanged extracted core gave 90.097 deg, moving
-the sixteen I to Q gate coupling capacitors to vss gave 90.060 deg and the
-same edit on the four I to Q output capacitors gave 90.098 deg. The gate
-coupling therefore accounts for about a third of the offset and the output
-coupling for none, and the rest follows the gate wiring itself. The same
-gate edit turned the I/Q gain difference from -0.015 dB to +0.010 dB. No
-limit of the specification applies to the quadrature, and the offset is left
-in the layout.
