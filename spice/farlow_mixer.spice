@@ -44,35 +44,51 @@ xcm_i     vdd vss en vbp vref_cm bb_ip bb_in bb_ip bb_in cm_loop
 xcm_q     vdd vss en vbp vref_cm bb_qp bb_qn bb_qp bb_qn cm_loop
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads
+* Wire loads
 * ------------------------------------------------------------------------------
-* Each gate is a short strap from its coupler's plates to four fingers.
-c_gia1    gia1   vss  4f
-c_gia2    gia2   vss  4f
-c_gib1    gib1   vss  4f
-c_gib2    gib2   vss  4f
-c_gqa1    gqa1   vss  4f
-c_gqa2    gqa2   vss  4f
-c_gqb1    gqb1   vss  4f
-c_gqb2    gqb2   vss  4f
+xwire     vss rf lo_ip lo_in lo_qp lo_qn gia1 gia2 gib1 gib2 gqa1 gqa2 gqb1 gqb2
++         bb_ip bb_in bb_qp bb_qn vb_mix vbp             farlow_wire_loads
 
-* Each buffer output runs to the C_LO plates of two couplers on opposite sides of the core.
+.ends farlow_mixer
+
+* ==============================================================================
+* Estimated wire loads outside the drawn core
+* ==============================================================================
+* The extracted core holds its gate spines, output tracks and R_L straps, so
+* only the routes between blocks are estimated here. Lengths are of 0.4 um
+* metal3 at 0.087 fF/um to substrate.
+.subckt farlow_wire_loads vss rf lo_ip lo_in lo_qp lo_qn gia1 gia2 gib1 gib2 gqa1 gqa2 gqb1 gqb2
++ bb_ip bb_in bb_qp bb_qn vb_mix vbp
+
+* Coupler plates below the core to the spine pin, about 40 um
+c_gia1    gia1   vss  3.5f
+c_gia2    gia2   vss  3.5f
+c_gib1    gib1   vss  3.5f
+c_gib2    gib2   vss  3.5f
+c_gqa1    gqa1   vss  3.5f
+c_gqa2    gqa2   vss  3.5f
+c_gqb1    gqb1   vss  3.5f
+c_gqb2    gqb2   vss  3.5f
+
+* Buffer output to the C_LO plates of two couplers on opposite sides of the core
 c_lo_ip   lo_ip  vss  10f
 c_lo_in   lo_in  vss  10f
 c_lo_qp   lo_qp  vss  10f
 c_lo_qn   lo_qn  vss  10f
 
-* Each output carries the R_L strap, the drains of two devices, the CM sense and the pin route.
-c_bb_ip   bb_ip  vss  20f
-c_bb_in   bb_in  vss  20f
-c_bb_qp   bb_qp  vss  20f
-c_bb_qn   bb_qn  vss  20f
+* Core output pin to the block edge with a branch to the CM sense divider, about 80 um
+c_bb_ip   bb_ip  vss  7f
+c_bb_in   bb_in  vss  7f
+c_bb_qp   bb_qp  vss  7f
+c_bb_qn   bb_qn  vss  7f
 
-* rf is split to four C_RF plates across the I and Q halves. The pad is outside.
+* rf split to four C_RF plates across the I and Q halves, the pad outside
 c_rf      rf     vss  25f
 
-* vb_mix runs to all eight R_G and the replica.
+* vb_mix to all eight R_G and the replica
 c_vb_mix  vb_mix vss  30f
+
+* vbp to both CM loop tails and the bias mirrors
 c_vbp     vbp    vss  10f
 
-.ends farlow_mixer
+.ends farlow_wire_loads
