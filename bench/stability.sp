@@ -255,14 +255,14 @@ meas ac dc_gain_i find mag at=1k
 meas ac low_phase_i find ph at=1k
 meas ac ugb_i when mag=0 fall=last
 meas ac phase_i find ph at=ugb_i
-if abs(low_phase_i) < 45
-else
-  echo "error: I loop feedback has the wrong sign"
-  quit 1
-end
 if dc_gain_i > 20
 else
   echo "error: I loop gain below 20 dB at 1 kHz"
+  quit 1
+end
+if abs(low_phase_i) < 45
+else
+  echo "error: I loop feedback has the wrong sign"
   quit 1
 end
 let pm_deg  = 180 + phase_i
@@ -296,14 +296,14 @@ meas ac dc_gain_q find mag at=1k
 meas ac low_phase_q find ph at=1k
 meas ac ugb_q when mag=0 fall=last
 meas ac phase_q find ph at=ugb_q
-if abs(low_phase_q) < 45
-else
-  echo "error: Q loop feedback has the wrong sign"
-  quit 1
-end
 if dc_gain_q > 20
 else
   echo "error: Q loop gain below 20 dB at 1 kHz"
+  quit 1
+end
+if abs(low_phase_q) < 45
+else
+  echo "error: Q loop feedback has the wrong sign"
   quit 1
 end
 let pm_deg  = 180 + phase_q
@@ -333,14 +333,14 @@ meas ac shift_dc_gain_db find mag at=1k
 meas ac low_phase_shift find ph at=1k
 meas ac ugb_shift when mag=0 fall=last
 meas ac phase_shift find ph at=ugb_shift
-if abs(low_phase_shift) < 45
-else
-  echo "error: level-shift loop feedback has the wrong sign"
-  quit 1
-end
 if shift_dc_gain_db > 10
 else
   echo "error: level-shift loop gain below 10 dB at 1 kHz"
+  quit 1
+end
+if abs(low_phase_shift) < 45
+else
+  echo "error: level-shift loop feedback has the wrong sign"
   quit 1
 end
 let pm_deg        = 180 + phase_shift
@@ -371,14 +371,14 @@ let mag = db(t_beta)
 let ph  = 180 / pi * cph(t_beta)
 meas ac beta_dc_gain_db find mag at=1k
 meas ac low_phase_beta find ph at=1k
-if abs(low_phase_beta) < 45
-else
-  echo "error: beta-multiplier loop is not positive feedback"
-  quit 1
-end
 if beta_dc_gain_db > -20
 else
   echo "error: beta-multiplier loop gain below -20 dB at 1 kHz"
+  quit 1
+end
+if abs(low_phase_beta) < 45
+else
+  echo "error: beta-multiplier loop is not positive feedback"
   quit 1
 end
 let beta_loop_gain_db = vecmax(mag)
