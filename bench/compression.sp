@@ -6,33 +6,106 @@
 .include fixtures.spice
 .include rig.spice
 
-.param vdd=1.8
+* ------------------------------------------------------------------------------
+* RF source
+* ------------------------------------------------------------------------------
+* The EMF amplitude is a DC level that the control block alters between steps,
+* so the next power can follow the compression already seen. The EMF amplitude
+* of P dBm behind 50 ohm is sqrt(0.4*10^(P/10)) V.
+v_level  level 0 dc {sqrt(0.4*10**(-40/10))}
+brf      emf 0 v = v(level) * sin(2*pi*2.44e9*time)
+
+.save v(rf) v(emf) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 
 * ------------------------------------------------------------------------------
 * Power steps
 * ------------------------------------------------------------------------------
-* Each step lasts 55 ns and is measured over its last 50 ns, after the gates
-* have settled in the first 20 ns of the run. The first step, at -40 dBm, is
-* the small-signal reference and lasts to 90 ns; from -24 dBm the steps rise
-* by 3 dB. The EMF amplitude of P dBm behind 50 ohm is sqrt(0.4*10^(P/10)) V.
-.func emf_of(p) {sqrt(0.4*10**(p/10))}
-vstep  envelope 0 pwl(
-+ 0n     {emf_of(-40)} 90n  {emf_of(-40)}
-+ 90.1n  {emf_of(-24)} 145n {emf_of(-24)}
-+ 145.1n {emf_of(-21)} 200n {emf_of(-21)}
-+ 200.1n {emf_of(-18)} 255n {emf_of(-18)}
-+ 255.1n {emf_of(-15)} 310n {emf_of(-15)}
-+ 310.1n {emf_of(-12)} 365n {emf_of(-12)}
-+ 365.1n {emf_of(-9)}  420n {emf_of(-9)}
-+ 420.1n {emf_of(-6)}  475n {emf_of(-6)}
-+ 475.1n {emf_of(-3)}  530n {emf_of(-3)} )
-brf    emf 0 v = v(envelope) * sin(2*pi*2.44e9*time)
-
-.save v(rf) v(emf) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
-.tran 2p 530n
-
+* -40 dBm to 90 ns is the small-signal reference, measured from 40 ns after the
+* gates have settled. Each later step lasts 55 ns and is measured over its last
+* 50 ns. The sweep starts at the -18 dBm limit and rises by 6 dB while both
+* channels are within 0.15 dB of the reference, then by 3 dB, so the bracketing
+* pair is never more than 3 dB apart unless the gain falls by more than 1 dB
+* within one 6 dB stride. The run stops once both channels are 1.1 dB down or
+* after the -3 dBm step. The 0.1 dB margin covers the gap between this
+* unwindowed estimate and the post step's, which alone reads the P1dB.
 .control
-run
+set num_threads=1
+
+let first    = 40n
+let window   = 50n
+let stride   = 55n
+let start    = -18
+let last     = -3
+let margin   = 1.1
+let wide     = 0.15
+
+let power    = start
+let window_start = first
+let window_end   = first + window
+stop when time > 90n
+tran 2p 420n
+delete all
+let done = 0
+let steps = 0
+
+while done eq 0
+  let x = (v(bb_ip) - v(bb_in)) * cos(2*pi*20e6*time)
+  let y = (v(bb_ip) - v(bb_in)) * sin(2*pi*20e6*time)
+  meas tran x_i integ x from=$&window_start to=$&window_end
+  meas tran y_i integ y from=$&window_start to=$&window_end
+  let x = (v(bb_qp) - v(bb_qn)) * cos(2*pi*20e6*time)
+  let y = (v(bb_qp) - v(bb_qn)) * sin(2*pi*20e6*time)
+  meas tran x_q integ x from=$&window_start to=$&window_end
+  meas tran y_q integ y from=$&window_start to=$&window_end
+  let x = v(rf) * cos(2*pi*2.44e9*time)
+  let y = v(rf) * sin(2*pi*2.44e9*time)
+  meas tran x_rf integ x from=$&window_start to=$&window_end
+  meas tran y_rf integ y from=$&window_start to=$&window_end
+  unlet x y
+  let gain_i = sqrt((x_i^2 + y_i^2) / (x_rf^2 + y_rf^2))
+  let gain_q = sqrt((x_q^2 + y_q^2) / (x_rf^2 + y_rf^2))
+
+  if steps eq 0
+    let reference_i = gain_i
+    let reference_q = gain_q
+  else
+    let drop_i = 20 * log10(reference_i / gain_i)
+    let drop_q = 20 * log10(reference_q / gain_q)
+    echo "step $&steps at $&power dBm: drop $&drop_i dB (I), $&drop_q dB (Q)"
+    let least = drop_i
+    let most  = drop_q
+    if drop_q lt drop_i
+      let least = drop_q
+      let most  = drop_i
+    end
+    if least ge margin
+      let done = 1
+    end
+    if power ge last
+      let done = 1
+    end
+    if most lt wide
+      let power = power + 6
+    else
+      let power = power + 3
+    end
+    if power gt last
+      let power = last
+    end
+  end
+
+  if done eq 0
+    let steps = steps + 1
+    let window_start = first + steps * stride
+    let window_end   = window_start + window
+    let level = sqrt(0.4 * 10^(power / 10))
+    alter v_level dc = $&level
+    stop when time > $&window_end
+    resume
+    delete all
+  end
+end
+
 write compression.raw v(rf) v(emf) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 .endc
 .end

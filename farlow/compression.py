@@ -18,11 +18,26 @@ def emf_amplitude(power_dbm, source_ohm=SOURCE_OHM):
     return np.sqrt(8 * source_ohm * 1e-3 * 10 ** (power_dbm / 10))
 
 
+def step_starts(record_end, first, stride, window):
+    """Window starts of the steps that the record holds whole, the reference first.
+
+    The bench stops once both channels are compressed, so the record ends after a number of
+    steps that only its length gives.
+    """
+    if not np.isfinite(record_end) or record_end < first + window * (1 - 1e-9):
+        raise MeasurementError("the record ends before the reference window does")
+    starts = []
+    while first + len(starts) * stride + window <= record_end * (1 + 1e-9):
+        starts.append(first + len(starts) * stride)
+    return starts
+
+
 def p1db(powers_dbm, gains_db, reference_db, drop_db=1.0):
     """Input power at which the gain first falls drop_db below the small-signal reference.
 
-    The steps must rise in power. The point is interpolated in dB between the last step above
-    the drop and the first step below it; a sweep with no such pair has no answer.
+    The steps must rise in power, in equal strides or not. The point is interpolated in dB
+    between the last step above the drop and the first step below it; a sweep with no such
+    pair has no answer.
     """
     powers = np.asarray(powers_dbm, dtype=float)
     drops = reference_db - np.asarray(gains_db, dtype=float)

@@ -109,15 +109,12 @@ def conversion(folder):
 def compression_bench(folder):
     plot = raw.read_plot(folder / "compression.raw", "tran")
     time = plot.scale
-    steps = int((time[-1] - COMPRESSION_FIRST) / COMPRESSION_STEP + 1e-6) + 1
-    if steps < 3:
-        raise MeasurementError(f"the record holds {steps} power steps, too few for a reference and a bracket")
+    starts = compression.step_starts(time[-1], COMPRESSION_FIRST, COMPRESSION_STEP, WINDOW_S)
+    if len(starts) < 3:
+        raise MeasurementError(f"the record holds {len(starts)} power steps, too few for a reference and a bracket")
 
     powers, gains = [], {"I": [], "Q": []}
-    for step in range(steps):
-        start = COMPRESSION_FIRST + step * COMPRESSION_STEP
-        if start + WINDOW_S > time[-1] * (1 + 1e-9):
-            break
+    for start in starts:
         emf = tone.tone(time, plot["v(emf)"], RF_HZ, start)
         rf = tone.tone(time, plot["v(rf)"], RF_HZ, start)
         powers.append(compression.available_dbm(abs(emf)))

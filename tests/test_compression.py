@@ -47,3 +47,32 @@ def test_falling_steps_fail():
 def test_available_power_round_trip():
     assert compression.available_dbm(compression.emf_amplitude(-40.0)) == pytest.approx(-40.0)
     assert compression.emf_amplitude(-40.0) == pytest.approx(6.3246e-3, rel=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Adaptive sweep
+# ------------------------------------------------------------------------------
+
+def test_uneven_strides_give_the_same_point():
+    # 6 dB strides far from compression, then 3 dB ones, stopped after the bracket
+    powers = np.array([-18.0, -12.0, -9.0, -6.0])
+    assert compression.p1db(powers, compressed_gain(powers, -8.0), 12.0) == pytest.approx(
+        compression.p1db(STEPS, compressed_gain(STEPS, -8.0), 12.0))
+
+
+def test_sweep_stopped_before_the_bracket_fails():
+    powers = np.array([-18.0, -12.0, -9.0])
+    with pytest.raises(compression.MeasurementError, match="brackets"):
+        compression.p1db(powers, compressed_gain(powers, -8.0), 12.0)
+
+
+def test_step_starts_keep_whole_windows_only():
+    starts = compression.step_starts(200.002e-9, 40e-9, 55e-9, 50e-9)
+    assert starts == pytest.approx([40e-9, 95e-9, 150e-9])
+    assert len(compression.step_starts(199e-9, 40e-9, 55e-9, 50e-9)) == 2
+
+
+def test_record_shorter_than_the_reference_fails():
+    with pytest.raises(compression.MeasurementError, match="reference"):
+        compression.step_starts(80e-9, 40e-9, 55e-9, 50e-9)
+
