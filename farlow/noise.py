@@ -21,13 +21,16 @@ GROUPS = (
     ("mixer_flicker", re.compile(r"^onoise\.m\.xdut\.xmix\..*\.1overf$")),
     ("mixer_thermal", re.compile(r"^onoise\.m\.xdut\.xmix\.")),
     ("rl",            re.compile(r"^onoise_r\.xdut\.xmix\.")),
-    ("rg",            re.compile(r"\.xdut\.xgate_")),
+    ("rg",            re.compile(r"\.xdut\.xgate_\w+\.xmr\.")),
     ("bleeders",      re.compile(r"\.xdut\.xcm_")),
     ("rest",          re.compile(r"")),
 )
 
-# Flicker and the gate bias path are slow against the LO: the first by its
-# spectrum, the second behind the gate capacitance.
+# R_G is the one device MR of each coupler. The coupler's bootstrap and tie
+# resistors, tie switch and pull-down reach the gate only through MR or an
+# open switch, so they fall to the rest. Flicker and every coupler source are
+# slow against the LO, the first by its spectrum and the second behind the
+# gate capacitance.
 SLOW = re.compile(r"(1overf$|\.xdut\.xgate_)")
 
 

@@ -12,7 +12,11 @@ SOURCE_DSB = 2 * 4 * noise.BOLTZMANN * noise.T0_KELVIN * 50.0
 MIXER_FLICKER = "onoise.m.xdut.xmix.xmia1_1.msky130_fd_pr__nfet_01v8.1overf"
 MIXER_THERMAL = "onoise.m.xdut.xmix.xmia1_1.msky130_fd_pr__nfet_01v8.id"
 LOAD          = "onoise_r.xdut.xmix.xrlip.rbody_thermal"
-GATE_PATH     = "onoise.m.xdut.xgate_ia1.xma1.msky130_fd_pr__pfet_01v8.id"
+GATE_PATH     = "onoise.m.xdut.xgate_ia1.xmr.msky130_fd_pr__nfet_01v8.id"
+GATE_FLICKER  = "onoise.m.xdut.xgate_qb2.xmr.msky130_fd_pr__nfet_01v8.1overf"
+BOOTSTRAP     = "onoise_r.xdut.xgate_ia1.xr_x.rbody_thermal"
+TIE           = "onoise_r.xdut.xgate_ib2.xr_t.rbody_thermal"
+TIE_SWITCH    = "onoise.m.xdut.xgate_qa1.xmt.msky130_fd_pr__nfet_01v8.id"
 BLEEDER       = "onoise.m.xdut.xcm_i.xm8.msky130_fd_pr__pfet_01v8.id"
 BUFFER        = "onoise.m.xdut.xbuf_ip.xmp3.msky130_fd_pr__pfet_01v8.id"
 SOURCE        = "onoise_r.xlna.r_source_thermal"
@@ -52,14 +56,16 @@ def test_bad_densities_fail(densities):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, group", [(MIXER_FLICKER, "mixer_flicker"), (MIXER_THERMAL, "mixer_thermal"),
-                                         (LOAD, "rl"), (GATE_PATH, "rg"), (BLEEDER, "bleeders"),
-                                         (BUFFER, "rest")])
+                                         (LOAD, "rl"), (GATE_PATH, "rg"), (GATE_FLICKER, "rg"),
+                                         (BLEEDER, "bleeders"), (BUFFER, "rest"), (BOOTSTRAP, "rest"),
+                                         (TIE, "rest"), (TIE_SWITCH, "rest")])
 def test_groups(name, group):
     assert noise.group_of(name) == group
 
 
 def test_slow_sources():
     assert noise.SLOW.search(MIXER_FLICKER) and noise.SLOW.search(GATE_PATH)
+    assert noise.SLOW.search(GATE_FLICKER) and noise.SLOW.search(BOOTSTRAP) and noise.SLOW.search(TIE)
     assert not noise.SLOW.search(MIXER_THERMAL) and not noise.SLOW.search(LOAD)
 
 
@@ -91,6 +97,16 @@ def test_estimate_of_known_answer():
     assert two_state == pytest.approx(10 * np.log10(1 + plain / (SOURCE_DSB * gain ** 2)), abs=1e-9)
     assert shares["mixer_flicker"] == pytest.approx(2e-16 / circuit)
     assert sum(shares.values()) == pytest.approx(1.0)
+
+
+def test_coupler_resistors_are_slow_and_left_out_of_rg():
+    phases = whole([8e-16, 0.0])
+    for index, phase in enumerate(phases):
+        phase[BOOTSTRAP] = 4e-19 if index % 2 == 0 else 0.0
+    circuit = 2e-16 + 1e-16 + 1e-17 + 1e-19 + 1e-17 + 1e-19
+    shares = noise.estimate(phases, 1.0, (0, 1))[2]
+    assert shares["rest"] == pytest.approx(1e-19 / circuit)
+    assert shares["rg"] == pytest.approx(1e-19 / circuit)
 
 
 def test_gain_twice_lowers_circuit_part_fourfold():
