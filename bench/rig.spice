@@ -37,7 +37,13 @@ xbbq   bb_qp bb_qn en bbf_model
 * ------------------------------------------------------------------------------
 * The DC value of 0 keeps the switches open in a plain operating point, such
 * as that of a .noise run, while a transient starts from the value at t = 0.
+* The bootstrap node r of each coupler swings about vb_mix and R_G's gate node
+* rg about vctl, with the shares that the mismatch bench reads at tt. Both start
+* at their LO-running levels too, because at their DC R_G of every LO-low gate
+* conducts hard and pulls vb_mix down at the start.
 .param settle_swing={0.25*vdd/2}
+.param bootstrap_swing={0.24*vdd/2}
+.param control_swing={0.28*vdd/2}
 vsettle settle 0 dc 0 pwl(0 2 1n 2 2n 1 20n 1 20.1n 0)
 
 * Each gate settles to vb_mix plus its own shift, 0 V unless a bench sets it.
@@ -59,3 +65,20 @@ xsqa2  xdut.gqa2 xdut.lo_qn xdut.vb_mix shift_qa2 settle gate_settle swing={sett
 xsqb1  xdut.gqb1 xdut.lo_qn xdut.vb_mix shift_qb1 settle gate_settle swing={settle_swing}
 xsqb2  xdut.gqb2 xdut.lo_qp xdut.vb_mix shift_qb2 settle gate_settle swing={settle_swing}
 
+xsria1  xdut.xgate_ia1.r  xdut.lo_ip xdut.vb_mix 0 settle gate_settle swing={bootstrap_swing}
+xsria2  xdut.xgate_ia2.r  xdut.lo_in xdut.vb_mix 0 settle gate_settle swing={bootstrap_swing}
+xsrib1  xdut.xgate_ib1.r  xdut.lo_in xdut.vb_mix 0 settle gate_settle swing={bootstrap_swing}
+xsrib2  xdut.xgate_ib2.r  xdut.lo_ip xdut.vb_mix 0 settle gate_settle swing={bootstrap_swing}
+xsrqa1  xdut.xgate_qa1.r  xdut.lo_qp xdut.vb_mix 0 settle gate_settle swing={bootstrap_swing}
+xsrqa2  xdut.xgate_qa2.r  xdut.lo_qn xdut.vb_mix 0 settle gate_settle swing={bootstrap_swing}
+xsrqb1  xdut.xgate_qb1.r  xdut.lo_qn xdut.vb_mix 0 settle gate_settle swing={bootstrap_swing}
+xsrqb2  xdut.xgate_qb2.r  xdut.lo_qp xdut.vb_mix 0 settle gate_settle swing={bootstrap_swing}
+
+xsgia1  xdut.xgate_ia1.rg xdut.lo_ip xdut.vctl   0 settle gate_settle swing={control_swing}
+xsgia2  xdut.xgate_ia2.rg xdut.lo_in xdut.vctl   0 settle gate_settle swing={control_swing}
+xsgib1  xdut.xgate_ib1.rg xdut.lo_in xdut.vctl   0 settle gate_settle swing={control_swing}
+xsgib2  xdut.xgate_ib2.rg xdut.lo_ip xdut.vctl   0 settle gate_settle swing={control_swing}
+xsgqa1  xdut.xgate_qa1.rg xdut.lo_qp xdut.vctl   0 settle gate_settle swing={control_swing}
+xsgqa2  xdut.xgate_qa2.rg xdut.lo_qn xdut.vctl   0 settle gate_settle swing={control_swing}
+xsgqb1  xdut.xgate_qb1.rg xdut.lo_qn xdut.vctl   0 settle gate_settle swing={control_swing}
+xsgqb2  xdut.xgate_qb2.rg xdut.lo_qp xdut.vctl   0 settle gate_settle swing={control_swing}
