@@ -14,93 +14,145 @@
 * ------------------------------------------------------------------------------
 * RF runs from the start and stops at 90 ns. Turning RF on mid-run started a
 * slow drift of the Q output that failed the half-window check, so the gain
-* window comes first.
+* window comes first. v_rf_on takes RF out of the run that reads the swings.
 venvelope envelope 0 pwl(0 {rf_emf} 90n {rf_emf} 90.1n 0)
-brf    emf 0 v = v(envelope) * sin(2*pi*2.44e9*time)
+v_rf_on   rf_on    0 dc 1
+brf       emf      0 v = v(envelope) * v(rf_on) * sin(2*pi*2.44e9*time)
 
 * ------------------------------------------------------------------------------
-* Gate probes
+* Bias-path probes
 * ------------------------------------------------------------------------------
-* For the DC sweep each gate is forced to vb_mix + v(sweep) through a closed
-* switch and a 0 V probe, which reads the current into its bias path. The
-* switches are open in the transient. The AC sources read each gate's share
-* of its LO buffer's swing.
+* For the DC sweeps each gate is forced to vb_mix + v(sweep) + v(side)*half
+* through a closed switch and a 0 V probe, which reads the current into its
+* bias path. The coupler's r and rg are forced the same way about vb_mix and
+* vctl, because with the LO running they follow the gate and R_G never sees
+* the gate's whole swing. The switches are open in the transients.
 v_sweep  sweep  0 dc 0
+v_side   side   0 dc 1
 v_probe  probe  0 dc 0
-b_force  force  0 v = v(xdut.vb_mix) + v(sweep)
 .model probe_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
-s_ia1  force  probe_ia1  probe 0 probe_switch
-s_ia2  force  probe_ia2  probe 0 probe_switch
-s_ib1  force  probe_ib1  probe 0 probe_switch
-s_ib2  force  probe_ib2  probe 0 probe_switch
-s_qa1  force  probe_qa1  probe 0 probe_switch
-s_qa2  force  probe_qa2  probe 0 probe_switch
-s_qb1  force  probe_qb1  probe 0 probe_switch
-s_qb2  force  probe_qb2  probe 0 probe_switch
-v_ia1  probe_ia1  xdut.gia1  dc 0
-v_ia2  probe_ia2  xdut.gia2  dc 0
-v_ib1  probe_ib1  xdut.gib1  dc 0
-v_ib2  probe_ib2  xdut.gib2  dc 0
-v_qa1  probe_qa1  xdut.gqa1  dc 0
-v_qa2  probe_qa2  xdut.gqa2  dc 0
-v_qb1  probe_qb1  xdut.gqb1  dc 0
-v_qb2  probe_qb2  xdut.gqb2  dc 0
+.subckt forced node base sweep side control
+v_half    half    0      dc 0
+b_target  target  0      v = v(base) + v(sweep) + v(side) * v(half)
+s_force   target  read   control 0 probe_switch
+v_read    read    node   dc 0
+.ends
 
-i_lo_ip  0  xdut.lo_ip  dc 0 ac 1m
-i_lo_in  0  xdut.lo_in  dc 0 ac 1m
-i_lo_qp  0  xdut.lo_qp  dc 0 ac 1m
-i_lo_qn  0  xdut.lo_qn  dc 0 ac 1m
+xforce_ia1     xdut.gia1          xdut.vb_mix  sweep  side  probe  forced
+xforce_ia2     xdut.gia2          xdut.vb_mix  sweep  side  probe  forced
+xforce_ib1     xdut.gib1          xdut.vb_mix  sweep  side  probe  forced
+xforce_ib2     xdut.gib2          xdut.vb_mix  sweep  side  probe  forced
+xforce_qa1     xdut.gqa1          xdut.vb_mix  sweep  side  probe  forced
+xforce_qa2     xdut.gqa2          xdut.vb_mix  sweep  side  probe  forced
+xforce_qb1     xdut.gqb1          xdut.vb_mix  sweep  side  probe  forced
+xforce_qb2     xdut.gqb2          xdut.vb_mix  sweep  side  probe  forced
+
+xforce_r_ia1   xdut.xgate_ia1.r   xdut.vb_mix  0      side  probe  forced
+xforce_r_ia2   xdut.xgate_ia2.r   xdut.vb_mix  0      side  probe  forced
+xforce_r_ib1   xdut.xgate_ib1.r   xdut.vb_mix  0      side  probe  forced
+xforce_r_ib2   xdut.xgate_ib2.r   xdut.vb_mix  0      side  probe  forced
+xforce_r_qa1   xdut.xgate_qa1.r   xdut.vb_mix  0      side  probe  forced
+xforce_r_qa2   xdut.xgate_qa2.r   xdut.vb_mix  0      side  probe  forced
+xforce_r_qb1   xdut.xgate_qb1.r   xdut.vb_mix  0      side  probe  forced
+xforce_r_qb2   xdut.xgate_qb2.r   xdut.vb_mix  0      side  probe  forced
+
+xforce_rg_ia1  xdut.xgate_ia1.rg  xdut.vctl    0      side  probe  forced
+xforce_rg_ia2  xdut.xgate_ia2.rg  xdut.vctl    0      side  probe  forced
+xforce_rg_ib1  xdut.xgate_ib1.rg  xdut.vctl    0      side  probe  forced
+xforce_rg_ib2  xdut.xgate_ib2.rg  xdut.vctl    0      side  probe  forced
+xforce_rg_qa1  xdut.xgate_qa1.rg  xdut.vctl    0      side  probe  forced
+xforce_rg_qa2  xdut.xgate_qa2.rg  xdut.vctl    0      side  probe  forced
+xforce_rg_qb1  xdut.xgate_qb1.rg  xdut.vctl    0      side  probe  forced
+xforce_rg_qb2  xdut.xgate_qb2.rg  xdut.vctl    0      side  probe  forced
 
 .control
 set num_threads=1
 set gates = ( ia1 ia2 ib1 ib2 qa1 qa2 qb1 qb2 )
-set drive = ( ip  in  in  ip  qp  qn  qn  qp  )
+set signs = ( 1   -1  -1  1   1   -1  -1  1   )
 
 * ------------------------------------------------------------------------------
-* Each gate's share of its buffer's swing at the LO
+* Swing of each gate, r and rg with the LO running
 * ------------------------------------------------------------------------------
-save all
-ac lin 1 2.42g 2.42g
+* The swings are read from the last LO period of a short run after the rig
+* has released the nodes at 20.1 ns. The small-signal share at the operating
+* point reads the gate about 0.3 of the buffer swing where it swings 0.25, so
+* it would put R_G across a swing that r does not follow.
+save v(xdut.gia1) v(xdut.gia2) v(xdut.gib1) v(xdut.gib2) v(xdut.gqa1) v(xdut.gqa2) v(xdut.gqb1) v(xdut.gqb2)
++    v(xdut.xgate_ia1.r) v(xdut.xgate_ia2.r) v(xdut.xgate_ib1.r) v(xdut.xgate_ib2.r)
++    v(xdut.xgate_qa1.r) v(xdut.xgate_qa2.r) v(xdut.xgate_qb1.r) v(xdut.xgate_qb2.r)
++    v(xdut.xgate_ia1.rg) v(xdut.xgate_ia2.rg) v(xdut.xgate_ib1.rg) v(xdut.xgate_ib2.rg)
++    v(xdut.xgate_qa1.rg) v(xdut.xgate_qa2.rg) v(xdut.xgate_qb1.rg) v(xdut.xgate_qb2.rg)
+alter v_rf_on dc = 0
+tran 2p 24n
+alter v_rf_on dc = 1
+let period_start = 24n - lo_period
 set index = 1
 foreach gate $gates
-  set buffer = $drive[$index]
-  let share_{$gate} = abs(v(xdut.g{$gate}) / v(xdut.lo_{$buffer}))
+  set sign = $signs[$index]
+  meas tran top    max v(xdut.g{$gate}) from=$&period_start to=24n
+  meas tran bottom min v(xdut.g{$gate}) from=$&period_start to=24n
+  let half = $sign * (top - bottom) / 2
+  alter v.xforce_{$gate}.v_half dc = $&half
+  let gate_half_mv = abs(half) * 1e3
+  meas tran top    max v(xdut.xgate_{$gate}.r) from=$&period_start to=24n
+  meas tran bottom min v(xdut.xgate_{$gate}.r) from=$&period_start to=24n
+  let half = $sign * (top - bottom) / 2
+  alter v.xforce_r_{$gate}.v_half dc = $&half
+  let r_half_mv = abs(half) * 1e3
+  meas tran top    max v(xdut.xgate_{$gate}.rg) from=$&period_start to=24n
+  meas tran bottom min v(xdut.xgate_{$gate}.rg) from=$&period_start to=24n
+  let half = $sign * (top - bottom) / 2
+  alter v.xforce_rg_{$gate}.v_half dc = $&half
+  let rg_half_mv = abs(half) * 1e3
+  echo "gate $gate half swing in mV: gate $&gate_half_mv, r $&r_half_mv, rg $&rg_half_mv"
   set index = $index + 1
 end
-set shares = $curplot
+destroy all
+delete all
+save all
 
 * ------------------------------------------------------------------------------
-* Bias-path current of each gate against its offset from vb_mix
+* Bias-path current of each gate in each LO half-cycle
 * ------------------------------------------------------------------------------
-* The gate swings about +-share*vdd/2 with the buffer at full rail. Its mean
-* settles where the bias-path current averaged over the two LO half-cycles
-* is zero, which sets the gate shift that the transient starts from.
+* The first sweep sets the couplers of lo_ip and lo_qp high and the others
+* low, as one LO half-cycle does, and the second the reverse, so the currents
+* of R_X into vb_mix and of R_Y into vctl cancel as they do while running.
+* The gate mean settles where the bias-path current summed over the two
+* half-cycles is zero, which sets the gate shift that the main run starts
+* from.
 option gmin=1e-16 abstol=1e-16
 alter v_probe dc = 1
-dc v_sweep -0.5 0.5 1e-3
+alter v_side dc = 1
+dc v_sweep -0.1 0.1 1e-3
+foreach gate $gates
+  let path_{$gate} = i(v.xforce_{$gate}.v_read)
+end
+set first = $curplot
+alter v_side dc = -1
+dc v_sweep -0.1 0.1 1e-3
 alter v_probe dc = 0
+alter v_side dc = 1
 option gmin=1e-12 abstol=1e-12
-let step = 1e-3
-let supply = v(vdd)[0]
+
 let points = length(v(sweep))
 foreach gate $gates
-  let current = i(v_{$gate})
-  let share = real({$shares}.share_{$gate})
-  let half = floor(share * supply / 2 / step + 0.5)
+  let current = {$first}.path_{$gate} + i(v.xforce_{$gate}.v_read)
+  let located = 0
   let found = 0
-  let k = half
-  while k lt points - half - 1
-    let here  = current[k + half] + current[k - half]
-    let after = current[k + 1 + half] + current[k + 1 - half]
-    if here le 0
-      if after gt 0
-        let found = v(sweep)[k] + step * here / (here - after)
+  let k = 0
+  while k lt points - 1
+    if located eq 0
+      if current[k] le 0
+        if current[k + 1] gt 0
+          let found = v(sweep)[k] + (v(sweep)[k + 1] - v(sweep)[k]) * current[k] / (current[k] - current[k + 1])
+          let located = 1
+        end
       end
     end
     let k = k + 1
   end
-  if found eq 0
+  if located eq 0
     echo "error: no zero of the mean bias-path current of gate $gate"
     quit 1
   end
@@ -113,6 +165,7 @@ end
 * Gain and offset from the running LO
 * ------------------------------------------------------------------------------
 destroy all
+delete all
 save v(rf) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 tran 2p 116n
 write mismatch.raw v(rf) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
