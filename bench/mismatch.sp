@@ -22,62 +22,62 @@ brf       emf      0 v = v(envelope) * v(rf_on) * sin(2*pi*2.44e9*time)
 * ------------------------------------------------------------------------------
 * Bias-path probes
 * ------------------------------------------------------------------------------
-* For the DC sweeps each gate is forced to vb_mix + v(sweep) + v(side)*half
-* through a closed switch and a 0 V probe, which reads the current into its
-* bias path. The coupler's r and rg are forced the same way about vb_mix and
-* vctl, because with the LO running they follow the gate and R_G never sees
-* the gate's whole swing. The switches are open in the transients.
+* For the DC sweeps each gate is forced to vb_mix + v(sweep) + its level at
+* one LO phase through a closed switch and a 0 V probe, which reads the
+* current into its bias path. The coupler's r and rg are forced the same way
+* about vb_mix and vctl, because with the LO running they follow the gate and
+* R_G never sees the gate's whole swing. The switches are open in the
+* transients.
 v_sweep  sweep  0 dc 0
-v_side   side   0 dc 1
 v_probe  probe  0 dc 0
 .model probe_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
-.subckt forced node base sweep side control
-v_half    half    0      dc 0
-b_target  target  0      v = v(base) + v(sweep) + v(side) * v(half)
+.subckt forced node base sweep control
+v_phase   phase   0      dc 0
+b_target  target  0      v = v(base) + v(sweep) + v(phase)
 s_force   target  read   control 0 probe_switch
 v_read    read    node   dc 0
 .ends
 
-xforce_ia1     xdut.gia1          xdut.vb_mix  sweep  side  probe  forced
-xforce_ia2     xdut.gia2          xdut.vb_mix  sweep  side  probe  forced
-xforce_ib1     xdut.gib1          xdut.vb_mix  sweep  side  probe  forced
-xforce_ib2     xdut.gib2          xdut.vb_mix  sweep  side  probe  forced
-xforce_qa1     xdut.gqa1          xdut.vb_mix  sweep  side  probe  forced
-xforce_qa2     xdut.gqa2          xdut.vb_mix  sweep  side  probe  forced
-xforce_qb1     xdut.gqb1          xdut.vb_mix  sweep  side  probe  forced
-xforce_qb2     xdut.gqb2          xdut.vb_mix  sweep  side  probe  forced
+xforce_ia1     xdut.gia1          xdut.vb_mix  sweep  probe  forced
+xforce_ia2     xdut.gia2          xdut.vb_mix  sweep  probe  forced
+xforce_ib1     xdut.gib1          xdut.vb_mix  sweep  probe  forced
+xforce_ib2     xdut.gib2          xdut.vb_mix  sweep  probe  forced
+xforce_qa1     xdut.gqa1          xdut.vb_mix  sweep  probe  forced
+xforce_qa2     xdut.gqa2          xdut.vb_mix  sweep  probe  forced
+xforce_qb1     xdut.gqb1          xdut.vb_mix  sweep  probe  forced
+xforce_qb2     xdut.gqb2          xdut.vb_mix  sweep  probe  forced
 
-xforce_r_ia1   xdut.xgate_ia1.r   xdut.vb_mix  0      side  probe  forced
-xforce_r_ia2   xdut.xgate_ia2.r   xdut.vb_mix  0      side  probe  forced
-xforce_r_ib1   xdut.xgate_ib1.r   xdut.vb_mix  0      side  probe  forced
-xforce_r_ib2   xdut.xgate_ib2.r   xdut.vb_mix  0      side  probe  forced
-xforce_r_qa1   xdut.xgate_qa1.r   xdut.vb_mix  0      side  probe  forced
-xforce_r_qa2   xdut.xgate_qa2.r   xdut.vb_mix  0      side  probe  forced
-xforce_r_qb1   xdut.xgate_qb1.r   xdut.vb_mix  0      side  probe  forced
-xforce_r_qb2   xdut.xgate_qb2.r   xdut.vb_mix  0      side  probe  forced
+xforce_r_ia1   xdut.xgate_ia1.r   xdut.vb_mix  0      probe  forced
+xforce_r_ia2   xdut.xgate_ia2.r   xdut.vb_mix  0      probe  forced
+xforce_r_ib1   xdut.xgate_ib1.r   xdut.vb_mix  0      probe  forced
+xforce_r_ib2   xdut.xgate_ib2.r   xdut.vb_mix  0      probe  forced
+xforce_r_qa1   xdut.xgate_qa1.r   xdut.vb_mix  0      probe  forced
+xforce_r_qa2   xdut.xgate_qa2.r   xdut.vb_mix  0      probe  forced
+xforce_r_qb1   xdut.xgate_qb1.r   xdut.vb_mix  0      probe  forced
+xforce_r_qb2   xdut.xgate_qb2.r   xdut.vb_mix  0      probe  forced
 
-xforce_rg_ia1  xdut.xgate_ia1.rg  xdut.vctl    0      side  probe  forced
-xforce_rg_ia2  xdut.xgate_ia2.rg  xdut.vctl    0      side  probe  forced
-xforce_rg_ib1  xdut.xgate_ib1.rg  xdut.vctl    0      side  probe  forced
-xforce_rg_ib2  xdut.xgate_ib2.rg  xdut.vctl    0      side  probe  forced
-xforce_rg_qa1  xdut.xgate_qa1.rg  xdut.vctl    0      side  probe  forced
-xforce_rg_qa2  xdut.xgate_qa2.rg  xdut.vctl    0      side  probe  forced
-xforce_rg_qb1  xdut.xgate_qb1.rg  xdut.vctl    0      side  probe  forced
-xforce_rg_qb2  xdut.xgate_qb2.rg  xdut.vctl    0      side  probe  forced
+xforce_rg_ia1  xdut.xgate_ia1.rg  xdut.vctl    0      probe  forced
+xforce_rg_ia2  xdut.xgate_ia2.rg  xdut.vctl    0      probe  forced
+xforce_rg_ib1  xdut.xgate_ib1.rg  xdut.vctl    0      probe  forced
+xforce_rg_ib2  xdut.xgate_ib2.rg  xdut.vctl    0      probe  forced
+xforce_rg_qa1  xdut.xgate_qa1.rg  xdut.vctl    0      probe  forced
+xforce_rg_qa2  xdut.xgate_qa2.rg  xdut.vctl    0      probe  forced
+xforce_rg_qb1  xdut.xgate_qb1.rg  xdut.vctl    0      probe  forced
+xforce_rg_qb2  xdut.xgate_qb2.rg  xdut.vctl    0      probe  forced
 
 .control
 set num_threads=1
 set gates = ( ia1 ia2 ib1 ib2 qa1 qa2 qb1 qb2 )
-set signs = ( 1   -1  -1  1   1   -1  -1  1   )
 
 * ------------------------------------------------------------------------------
-* Swing of each gate, r and rg with the LO running
+* Gate, r and rg over one LO period
 * ------------------------------------------------------------------------------
-* The swings are read from the last LO period of a short run after the rig
-* has released the nodes at 20.1 ns. The small-signal share at the operating
-* point reads the gate about 0.3 of the buffer swing where it swings 0.25, so
-* it would put R_G across a swing that r does not follow.
+* Each node's level about its own mean is read at eight phases of the last LO
+* period of a short run, after the rig has released the nodes at 20.1 ns. The
+* small-signal share at the operating point reads the gate about 0.3 of the
+* buffer swing where it swings 0.25. Two states alone leave out the edges and
+* read every gate 5 to 8 mV low at tt.
 save v(xdut.gia1) v(xdut.gia2) v(xdut.gib1) v(xdut.gib2) v(xdut.gqa1) v(xdut.gqa2) v(xdut.gqb1) v(xdut.gqb2)
 +    v(xdut.xgate_ia1.r) v(xdut.xgate_ia2.r) v(xdut.xgate_ib1.r) v(xdut.xgate_ib2.r)
 +    v(xdut.xgate_qa1.r) v(xdut.xgate_qa2.r) v(xdut.xgate_qb1.r) v(xdut.xgate_qb2.r)
@@ -86,58 +86,85 @@ save v(xdut.gia1) v(xdut.gia2) v(xdut.gib1) v(xdut.gib2) v(xdut.gqa1) v(xdut.gqa
 alter v_rf_on dc = 0
 tran 2p 24n
 alter v_rf_on dc = 1
+set run = $curplot
+let count = 8
 let period_start = 24n - lo_period
-set index = 1
 foreach gate $gates
-  set sign = $signs[$index]
-  meas tran top    max v(xdut.g{$gate}) from=$&period_start to=24n
-  meas tran bottom min v(xdut.g{$gate}) from=$&period_start to=24n
-  let half = $sign * (top - bottom) / 2
-  alter v.xforce_{$gate}.v_half dc = $&half
-  let gate_half_mv = abs(half) * 1e3
-  meas tran top    max v(xdut.xgate_{$gate}.r) from=$&period_start to=24n
-  meas tran bottom min v(xdut.xgate_{$gate}.r) from=$&period_start to=24n
-  let half = $sign * (top - bottom) / 2
-  alter v.xforce_r_{$gate}.v_half dc = $&half
-  let r_half_mv = abs(half) * 1e3
-  meas tran top    max v(xdut.xgate_{$gate}.rg) from=$&period_start to=24n
-  meas tran bottom min v(xdut.xgate_{$gate}.rg) from=$&period_start to=24n
-  let half = $sign * (top - bottom) / 2
-  alter v.xforce_rg_{$gate}.v_half dc = $&half
-  let rg_half_mv = abs(half) * 1e3
-  echo "gate $gate half swing in mV: gate $&gate_half_mv, r $&r_half_mv, rg $&rg_half_mv"
-  set index = $index + 1
+  meas tran mean_g avg v(xdut.g{$gate}) from=$&period_start to=24n
+  meas tran mean_r avg v(xdut.xgate_{$gate}.r) from=$&period_start to=24n
+  meas tran mean_rg avg v(xdut.xgate_{$gate}.rg) from=$&period_start to=24n
+  let wave_{$gate}    = vector(count)
+  let wave_r_{$gate}  = vector(count)
+  let wave_rg_{$gate} = vector(count)
+  let phase = 0
+  while phase lt count
+    let moment = period_start + phase * lo_period / count
+    meas tran level find v(xdut.g{$gate}) at=$&moment
+    let wave_{$gate}[phase] = level - mean_g
+    meas tran level find v(xdut.xgate_{$gate}.r) at=$&moment
+    let wave_r_{$gate}[phase] = level - mean_r
+    meas tran level find v(xdut.xgate_{$gate}.rg) at=$&moment
+    let wave_rg_{$gate}[phase] = level - mean_rg
+    let phase = phase + 1
+  end
 end
-destroy all
+
+setplot new
+set store = $curplot
+foreach gate $gates
+  let wave_{$gate}    = {$run}.wave_{$gate}
+  let wave_r_{$gate}  = {$run}.wave_r_{$gate}
+  let wave_rg_{$gate} = {$run}.wave_rg_{$gate}
+end
+let count = {$run}.count
+
+* ------------------------------------------------------------------------------
+* Bias-path current of each gate over the LO period
+* ------------------------------------------------------------------------------
+* One sweep a phase, with every gate, r and rg at its level at that phase, so
+* the currents of R_X into vb_mix and of R_Y into vctl cancel between the
+* couplers as they do while running. The gate mean settles where the
+* bias-path current summed over the phases is zero, which sets the gate shift
+* that the main run starts from.
+destroy $run
 delete all
 save all
-
-* ------------------------------------------------------------------------------
-* Bias-path current of each gate in each LO half-cycle
-* ------------------------------------------------------------------------------
-* The first sweep sets the couplers of lo_ip and lo_qp high and the others
-* low, as one LO half-cycle does, and the second the reverse, so the currents
-* of R_X into vb_mix and of R_Y into vctl cancel as they do while running.
-* The gate mean settles where the bias-path current summed over the two
-* half-cycles is zero, which sets the gate shift that the main run starts
-* from.
 option gmin=1e-16 abstol=1e-16
 alter v_probe dc = 1
-alter v_side dc = 1
-dc v_sweep -0.1 0.1 1e-3
-foreach gate $gates
-  let path_{$gate} = i(v.xforce_{$gate}.v_read)
+let phase = 0
+while phase lt count
+  foreach gate $gates
+    let level = wave_{$gate}[phase]
+    alter v.xforce_{$gate}.v_phase dc = $&level
+    let level = wave_r_{$gate}[phase]
+    alter v.xforce_r_{$gate}.v_phase dc = $&level
+    let level = wave_rg_{$gate}[phase]
+    alter v.xforce_rg_{$gate}.v_phase dc = $&level
+  end
+  dc v_sweep -40m 40m 2m
+  foreach gate $gates
+    let path_{$gate} = i(v.xforce_{$gate}.v_read)
+  end
+  let grid = v(sweep)
+  set sweep_plot = $curplot
+  setplot $store
+  foreach gate $gates
+    if phase eq 0
+      let sum_{$gate} = {$sweep_plot}.path_{$gate}
+    else
+      let sum_{$gate} = sum_{$gate} + {$sweep_plot}.path_{$gate}
+    end
+  end
+  let grid = {$sweep_plot}.grid
+  destroy $sweep_plot
+  let phase = phase + 1
 end
-set first = $curplot
-alter v_side dc = -1
-dc v_sweep -0.1 0.1 1e-3
 alter v_probe dc = 0
-alter v_side dc = 1
 option gmin=1e-12 abstol=1e-12
 
-let points = length(v(sweep))
+let points = length(grid)
 foreach gate $gates
-  let current = {$first}.path_{$gate} + i(v.xforce_{$gate}.v_read)
+  let current = sum_{$gate}
   let located = 0
   let found = 0
   let k = 0
@@ -145,7 +172,7 @@ foreach gate $gates
     if located eq 0
       if current[k] le 0
         if current[k + 1] gt 0
-          let found = v(sweep)[k] + (v(sweep)[k + 1] - v(sweep)[k]) * current[k] / (current[k] - current[k + 1])
+          let found = grid[k] + (grid[k + 1] - grid[k]) * current[k] / (current[k] - current[k + 1])
           let located = 1
         end
       end
