@@ -25,9 +25,9 @@ brf      emf 0 v = v(level) * sin(2*pi*2.44e9*time)
 * 50 ns. The sweep starts at the -18 dBm limit and rises by 6 dB while both
 * channels are within 0.15 dB of the reference, then by 3 dB, so the bracketing
 * pair is never more than 3 dB apart unless the gain falls by more than 1 dB
-* within one 6 dB stride. The run stops once both channels are 1.1 dB down or
-* after the -3 dBm step. The 0.1 dB margin covers the gap between this
-* unwindowed estimate and the post step's, which alone reads the P1dB.
+* within one 6 dB stride. The run stops once both channels are 1.3 dB down or
+* after the -3 dBm step. The post step alone reads the P1dB. Its detrended
+* drop read 0.1 dB under this estimate at ss_cold, so the margin is 0.3 dB.
 .control
 set num_threads=1
 
@@ -36,7 +36,7 @@ let window   = 50n
 let stride   = 55n
 let start    = -18
 let last     = -3
-let margin   = 1.1
+let margin   = 1.3
 let wide     = 0.15
 
 let power    = start
