@@ -28,16 +28,16 @@ xlo_b    lo_b lo_source delay=0 start=1
 v_rf     rf 0 0
 xdut     lo rf vb_mix g vdd 0 vctl tie en_b gate_coupler
 v_drain  drain 0 0.55
-xunit1   drain g 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-xunit2   drain g 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-xunit3   drain g 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-xunit4   drain g 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xunit1   drain g 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xunit2   drain g 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xunit3   drain g 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xunit4   drain g 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 c_wire   g 0 4f
 xpartner lo_b rf vb_mix g_b vdd 0 vctl tie en_b gate_coupler
-xpartner1   drain g_b 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-xpartner2   drain g_b 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-xpartner3   drain g_b 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-xpartner4   drain g_b 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xpartner1   drain g_b 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xpartner2   drain g_b 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xpartner3   drain g_b 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+xpartner4   drain g_b 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 c_wire_b g_b 0 4f
 
 * ------------------------------------------------------------------------------
@@ -48,8 +48,8 @@ c_wire_b g_b 0 4f
 * window, so the mean R_G current is read at the gate's own mean.
 b_target target 0 v = v(vb_mix) + offset
 vsettle  settle 0 pwl(0 2 1n 2 2n 1 20n 1 20.1n 0)
-xsettle  g   lo   target settle gate_settle swing={gate_share*vdd/2}
-xsettle_b g_b lo_b vb_mix settle gate_settle swing={gate_share*vdd/2}
+xsettle  g   lo   target 0 settle gate_settle swing={gate_share*vdd/2}
+xsettle_b g_b lo_b vb_mix 0 settle gate_settle swing={gate_share*vdd/2}
 
 * ------------------------------------------------------------------------------
 * Figures
