@@ -130,16 +130,16 @@ C {devices/lab_pin.sym} -120 680 0 0 {name=l71 lab=en_b}
 C {devices/lab_pin.sym} -80 710 0 1 {name=l72 lab=top}
 C {devices/lab_pin.sym} -80 680 0 1 {name=l73 lab=vdd}
 T {divider switch} -40 720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 240 680 0 0 {name=R5 W=0.35 L=369 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 240 680 0 0 {name=R5 W=0.35 L=372.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 240 650 0 1 {name=l74 lab=top}
 C {devices/lab_pin.sym} 240 710 0 1 {name=l75 lab=tap}
 C {devices/lab_pin.sym} 220 680 0 0 {name=l76 lab=vss}
 T {upper divider resistor} 300 720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 580 680 0 0 {name=R6 W=0.35 L=49.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 580 680 0 0 {name=R6 W=0.35 L=45.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 580 650 0 1 {name=l77 lab=tap}
 C {devices/lab_pin.sym} 580 710 0 1 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 560 680 0 0 {name=l79 lab=vss}
-T {lower divider resistor, R6/(R5+R6) sets the LO-high level} 640 720 0 0 0.15 0.15 {}
+T {lower divider resistor, R6/(R5+R6) = 0.110 sets the LO-high level, the gate_high_v over vdd of the conversion bench at tt} 640 720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 680 0 0 {name=M18 L=0.25 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 650 0 1 {name=l80 lab=vdd}
 C {devices/lab_pin.sym} 900 680 0 0 {name=l81 lab=vbp}

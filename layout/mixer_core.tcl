@@ -77,7 +77,7 @@ save mixer_unit
 cellname create load_segment
 load load_segment
 set params [sky130::sky130_fd_pr__res_high_po_5p73_defaults]
-dict set params l 9.79
+dict set params l [set segment_length 24.5]
 dict set params guard 0
 sky130::sky130_fd_pr__res_high_po_5p73_draw $params
 save load_segment
@@ -251,10 +251,10 @@ set series {
     qp {2 7 9 12}
     qn {13 8 6 3}
 }
-set load_y [expr {$array_top + 17.0}]
-set head_top    7.395
-set bottom_base [expr {$load_y - 8.5}]
-set top_base    [expr {$load_y + 8.5}]
+set head_top    [expr {$segment_length / 2 + 2.5}]
+set load_y      [expr {$array_top + $head_top + 9.605}]
+set bottom_base [expr {$load_y - $head_top - 1.105}]
+set top_base    [expr {$load_y + $head_top + 1.105}]
 set link_pitch  0.8
 
 for {set index -1} {$index <= 16} {incr index} {
