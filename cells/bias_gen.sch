@@ -96,12 +96,12 @@ C {devices/lab_pin.sym} -120 420 0 0 {name=l49 lab=en_b}
 C {devices/lab_pin.sym} -80 450 0 1 {name=l50 lab=vss}
 C {devices/lab_pin.sym} -80 420 0 1 {name=l51 lab=vss}
 T {vn to vss in power-down} -40 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 420 0 0 {name=M13 L=0.25 W=280 nf=56 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 420 0 0 {name=M13 L=0.25 W=240 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 390 0 1 {name=l52 lab=vdd}
 C {devices/lab_pin.sym} 220 420 0 0 {name=l53 lab=vbp}
 C {devices/lab_pin.sym} 260 450 0 1 {name=l54 lab=rep}
 C {devices/lab_pin.sym} 260 420 0 1 {name=l55 lab=vdd}
-T {14 units, about 0.23 mA: one mixer unit at 0.93 mA a device} 300 460 0 0 0.15 0.15 {}
+T {12 units, about 0.18 mA at tt: one mixer unit at 0.73 mA a device, which holds the supply within budget} 300 460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 580 420 0 0 {name=M15 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 600 390 0 1 {name=l56 lab=rep}
 C {devices/lab_pin.sym} 560 420 0 0 {name=l57 lab=rep}
@@ -130,16 +130,16 @@ C {devices/lab_pin.sym} -120 680 0 0 {name=l71 lab=en_b}
 C {devices/lab_pin.sym} -80 710 0 1 {name=l72 lab=top}
 C {devices/lab_pin.sym} -80 680 0 1 {name=l73 lab=vdd}
 T {divider switch} -40 720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 240 680 0 0 {name=R5 W=0.35 L=372.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 240 680 0 0 {name=R5 W=0.35 L=374.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 240 650 0 1 {name=l74 lab=top}
 C {devices/lab_pin.sym} 240 710 0 1 {name=l75 lab=tap}
 C {devices/lab_pin.sym} 220 680 0 0 {name=l76 lab=vss}
 T {upper divider resistor} 300 720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 580 680 0 0 {name=R6 W=0.35 L=45.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 580 680 0 0 {name=R6 W=0.35 L=43.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 580 650 0 1 {name=l77 lab=tap}
 C {devices/lab_pin.sym} 580 710 0 1 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 560 680 0 0 {name=l79 lab=vss}
-T {lower divider resistor, R6/(R5+R6) = 0.110 sets the LO-high level, the gate_high_v over vdd of the conversion bench at tt} 640 720 0 0 0.15 0.15 {}
+T {lower divider resistor, R6/(R5+R6) = 0.1045 sets the LO-high level, the gate_high_v over vdd of the conversion bench at tt} 640 720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 680 0 0 {name=M18 L=0.25 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 650 0 1 {name=l80 lab=vdd}
 C {devices/lab_pin.sym} 900 680 0 0 {name=l81 lab=vbp}
