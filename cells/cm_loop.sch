@@ -142,11 +142,11 @@ C {devices/lab_pin.sym} 1580 680 0 0 {name=l76 lab=en_b}
 C {devices/lab_pin.sym} 1620 710 0 1 {name=l77 lab=ref_top}
 C {devices/lab_pin.sym} 1620 680 0 1 {name=l78 lab=vdd}
 T {opens the sink reference in power-down} 1660 720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -100 940 0 0 {name=R9 W=0.35 L=222 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -100 940 0 0 {name=R9 W=0.35 L=266 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -100 910 0 1 {name=l79 lab=ref_top}
 C {devices/lab_pin.sym} -100 970 0 1 {name=l80 lab=sink_bias}
 C {devices/lab_pin.sym} -120 940 0 0 {name=l81 lab=vss}
-T {224 kohm, sets a reference current that follows R_L's (vdd - 0.55)/R_L} -40 980 0 0 0.15 0.15 {}
+T {268 kohm, sets a reference current that follows R_L's (vdd - 0.55)/R_L} -40 980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 940 0 0 {name=M12 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 910 0 1 {name=l82 lab=sink_bias}
 C {devices/lab_pin.sym} 220 940 0 0 {name=l83 lab=sink_bias}

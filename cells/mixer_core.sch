@@ -23,7 +23,7 @@ C {devices/opin.sym} -340 -300 0 0 {name=p13 lab=bb_qp}
 C {devices/opin.sym} -340 -260 0 0 {name=p14 lab=bb_qn}
 C {sky130_fd_pr/res_high_po.sym} 40 -700 0 0 {name=RLIP_1
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 40 -670 0 1 {name=l200 lab=rlip_1}
 C {devices/lab_pin.sym} 20 -700 0 0 {name=l3 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 90 -700 0 0 {name=RLIP_2
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 90 -670 0 1 {name=l202 lab=rlip_2}
 C {devices/lab_pin.sym} 70 -700 0 0 {name=l203 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 140 -700 0 0 {name=RLIP_3
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 140 -670 0 1 {name=l205 lab=rlip_3}
 C {devices/lab_pin.sym} 120 -700 0 0 {name=l206 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 190 -700 0 0 {name=RLIP_4
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 190 -670 0 1 {name=l2 lab=bb_ip}
 C {devices/lab_pin.sym} 170 -700 0 0 {name=l208 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 260 -700 0 0 {name=RLIN_1
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 260 -670 0 1 {name=l209 lab=rlin_1}
 C {devices/lab_pin.sym} 240 -700 0 0 {name=l6 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 310 -700 0 0 {name=RLIN_2
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 310 -670 0 1 {name=l211 lab=rlin_2}
 C {devices/lab_pin.sym} 290 -700 0 0 {name=l212 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 360 -700 0 0 {name=RLIN_3
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 360 -670 0 1 {name=l214 lab=rlin_3}
 C {devices/lab_pin.sym} 340 -700 0 0 {name=l215 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 410 -700 0 0 {name=RLIN_4
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 410 -670 0 1 {name=l5 lab=bb_in}
 C {devices/lab_pin.sym} 390 -700 0 0 {name=l217 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 480 -700 0 0 {name=RLQP_1
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 480 -670 0 1 {name=l218 lab=rlqp_1}
 C {devices/lab_pin.sym} 460 -700 0 0 {name=l9 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 530 -700 0 0 {name=RLQP_2
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 530 -670 0 1 {name=l220 lab=rlqp_2}
 C {devices/lab_pin.sym} 510 -700 0 0 {name=l221 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 580 -700 0 0 {name=RLQP_3
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 580 -670 0 1 {name=l223 lab=rlqp_3}
 C {devices/lab_pin.sym} 560 -700 0 0 {name=l224 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 630 -700 0 0 {name=RLQP_4
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 630 -670 0 1 {name=l8 lab=bb_qp}
 C {devices/lab_pin.sym} 610 -700 0 0 {name=l226 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 -700 0 0 {name=RLQN_1
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 700 -670 0 1 {name=l227 lab=rlqn_1}
 C {devices/lab_pin.sym} 680 -700 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 750 -700 0 0 {name=RLQN_2
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 750 -670 0 1 {name=l229 lab=rlqn_2}
 C {devices/lab_pin.sym} 730 -700 0 0 {name=l230 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 -700 0 0 {name=RLQN_3
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -158,14 +158,14 @@ C {devices/lab_pin.sym} 800 -670 0 1 {name=l232 lab=rlqn_3}
 C {devices/lab_pin.sym} 780 -700 0 0 {name=l233 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 850 -700 0 0 {name=RLQN_4
 W=5.73
-L=24.5
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 850 -730 0 1 {name=l234 lab=rlqn_3}
 C {devices/lab_pin.sym} 850 -670 0 1 {name=l11 lab=bb_qn}
 C {devices/lab_pin.sym} 830 -700 0 0 {name=l235 lab=vss}
-T {R_L 6.2 kohm in four series segments of L 24.5, drawn interleaved; gain goes as R_eff at no supply cost, and the CM loop supplies the rest of the mixer current; widest res_high_po (W 5.73) so that its mismatch adds under 10 mV of offset} 0 -620 0 0 0.15 0.15 {}
+T {R_L 7.4 kohm in four series segments of L 29.4, drawn interleaved; gain goes as R_eff at no supply cost, and the CM loop supplies the rest of the mixer current; widest res_high_po (W 5.73) so that its mismatch adds under 10 mV of offset} 0 -620 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MIA1_1 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -480 0 0 {name=l13 lab=gia1}
 C {devices/lab_pin.sym} 20 -510 0 1 {name=l14 lab=bb_ip}

@@ -77,7 +77,7 @@ save mixer_unit
 cellname create load_segment
 load load_segment
 set params [sky130::sky130_fd_pr__res_high_po_5p73_defaults]
-dict set params l [set segment_length 24.5]
+dict set params l [set segment_length 29.4]
 dict set params guard 0
 sky130::sky130_fd_pr__res_high_po_5p73_draw $params
 save load_segment
