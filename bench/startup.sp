@@ -4,6 +4,7 @@
 * ==============================================================================
 
 .include fixtures.spice
+.include ../spice/farlow_mixer.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and sequence
