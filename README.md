@@ -29,19 +29,31 @@ multiband RF-SoC".
 ```
 
 The gate bias vb_mix comes from a beta multiplier whose resistor is
-res_high_po like the loads, through a replica of one mixer finger held at the
-LO-high gate level, so gm·R_L tracks across corners. A PMOS-input
-five-transistor OTA in each channel holds the baseband common mode at vref_cm
-through two PMOS bleeders. The blocks are listed in the following table.
+res_high_po like the loads, through a replica of one mixer unit held at the
+gate's LO-high level above vb_mix, so gm·R_L tracks across corners. Each gate
+is biased through R_G, one nfet in weak inversion whose far end and gate
+follow the LO, so that it stays near 100 Mohm and symmetric over the swing. A
+200 kohm tie holds every gate at vb_mix for the first microseconds after en
+rises, and en low pulls every gate to vss. A PMOS-input five-transistor OTA in
+each channel holds the baseband common mode at vref_cm through PMOS bleeders
+that add current, against NMOS sinks whose current follows R_L's. The blocks
+are listed in the following table.
 
 | Cell | Contents | Source |
 |---|---|---|
-| mixer_core | I and Q quads, 8 devices of 4 nfet_01v8 fingers W=8 L=0.25, four res_high_po loads of 2.5 kohm | cells/mixer_core.sch |
-| gate_coupler | C_RF and C_LO MIM capacitors and a symmetric pfet_01v8 pseudo-resistor bias path, 8 instances | cells/gate_coupler.sch |
-| lo_buffer | NAND2 of LO and en, then a tapered inverter chain, 4 instances | cells/lo_buffer.sch |
-| bias_gen | beta multiplier with start-up, LO-high replica, vdd/8 level shift, power-down switches | cells/bias_gen.sch |
-| cm_loop | compensated sense and reference dividers, OTA, bleeders, power-down switches, 2 instances | cells/cm_loop.sch |
-| farlow_mixer | top level with estimated wire loads | spice/farlow_mixer.spice |
+| mixer_core | I and Q quads, 8 devices of four nfet_01v8 units W=8 nf=2 L=0.25 (8 um2), four res_high_po loads of 7.4 kohm in four segments each | cells/mixer_core.sch, layout/mixer_core.tcl |
+| gate_coupler | C_RF and C_LO MIM capacitors, R_G with its bootstrap dividers, start-up tie, power-down pull-down, 8 instances | cells/gate_coupler.sch |
+| lo_buffer | NAND2 of LO and en, then three inverters with L=0.18 headers for power-down, 4 instances | cells/lo_buffer.sch |
+| bias_gen | beta multiplier with start-up, LO-high replica with its level shift, R_G gate reference, start-up tie timer, power-down switches | cells/bias_gen.sch |
+| cm_loop | compensated sense and reference dividers, OTA, bleeders and sinks, power-down switches, 2 instances | cells/cm_loop.sch |
+| farlow_mixer | top level with the wire loads that the extracted core does not hold | spice/farlow_mixer.spice |
+
+The mixer core is drawn by layout/mixer_core.tcl from the kit's Magic device
+generators as a common-centroid array with end dummies, interleaved R_L
+segments and a guard ring (doc/layout.rst). Every bench of the whole circuit
+simulates the core's extraction and the other blocks' schematics.
+
+![Drawn mixer core](doc/mixer_core_layout.png)
 
 ## 2 Ports
 
@@ -132,28 +144,44 @@ with 0.5 pF per side. RF is 2.44 GHz and LO 2.42 GHz, so a 50 ns window holds
 a whole number of RF, LO and IF periods and the FFT is coherent. A Python post
 step (farlow/post.py) reads the raw file of each run.
 
-The mixer gates are AC-coupled with a bias-path time constant of microseconds
-to milliseconds. Every transient therefore starts with each gate tied to
-vb_mix through 5 kohm by a bench switch for the first 20 ns, with the LO
-running, so the gates reach their LO-running state. The switch is open during
-every measurement window. The post step takes the straight line through the
-window's two ends out of each record and refuses a record whose two
-half-window gains differ by more than 0.1 dB.
+The mixer gates are AC-coupled with a bias-path time constant of tens of
+microseconds. Every transient therefore starts with each gate tied through
+5 kohm by a bench switch to its LO-running level about vb_mix for the first
+20 ns, with the LO running, and each coupler's bootstrap nodes start at their
+running levels. The switch is open during every measurement window. The post
+step takes the straight line through the window's two ends out of each record
+and refuses a record whose two half-window gains differ by more than 0.1 dB.
+The benches are listed in the following table.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| conversion | one transient at -40 dBm RF, at the corner's supply and again at 1.4 V | gain_db (I, Q), quadrature_deg, iq_gain_db, supply_ma, output_cm_v, lo_buffer_ma, lo_swing_pct, gate_swing_v, gate_high_v, lo_edge_ps |
+| compression | one transient, -40 dBm reference, then RF from -18 dBm in 6 dB and then 3 dB steps until both channels are 1.3 dB down | p1db_dbm (I, Q) |
+| noise | a transient for the gate levels and the gain, then .noise at 20 MHz at 16 frozen phases of one LO period | nf_dsb_db, nf_two_state_db, shares by group |
+| mismatch | each sample's own gate zero-current points by DC at 8 phases, one transient with RF, then LO alone | iq_gain_db, offset_i_mv, offset_q_mv |
+| stability | a transient for the gate levels, then .ac with the gates frozen and each loop broken by voltage and current injection | pm_deg, ugb_mhz (CM loops), shift_ugb_mhz, beta_loop_gain_db |
+| startup | supply ramp, gate settling from vss after en, en low from settled gates, en high again, LO at a twentieth of its rate | bias_ua, gate_settle_us, power_down_ua |
+| gate_bias | one coupler and its partner with the LO running, the gate mean stepped about vb_mix | gate_shift_mv, rg_mohm |
 
 The noise figure is an estimate, because ngspice has no periodic noise
-analysis. The noise bench runs .noise at 20 MHz with the LO frozen in each of
-its two states, each gate held at its LO-high or LO-low level by a 10 H choke
-from the bench. The circuit's output noise is the mean of the two states, less
-the source resistor's own part. The source noise is referred through the
-conversion gain from the source EMF, taken from the bench's own transient,
-once for each sideband. The estimate counts the flicker noise of a switching
-device at half its density, where a cyclostationary analysis would count a
-quarter, so it errs high.
+analysis and its devices are silent in a transient. The noise bench takes the
+gate, bootstrap and output levels at 16 phases of the last LO period of its own
+transient, holds them there through 10 H chokes, and runs .noise at 20 MHz in
+each phase. Parts that are white at the IF (channel thermal noise, R_L, the
+bleeders) pass the periodically switched circuit as the mean of their output
+density over the phases. Parts that are slow against the LO (each device's
+flicker noise and R_G's noise behind the gate capacitance) pass as the square
+of the mean of their amplitude. The source noise is referred through the
+conversion gain from the source EMF, taken from the same transient, once for
+each sideband. The plain mean of the two LO states is printed beside it as
+nf_two_state_db, which counts a switched device's flicker at half its
+density rather than a quarter and leaves out the transitions.
 
-The stability bench rebuilds the top level from its leaves so that each
-common-mode loop can be broken at its sense ports, and injects a common-mode
-voltage there (Middlebrook). The gates are frozen as in the noise bench. The
-loop's unity-gain frequency is printed beside the phase margin.
+The stability bench rebuilds the top level from its leaves and the top level's
+wire loads, so that each loop can be broken: both common-mode loops at their
+sense ports, and bias_gen's level-shift and beta-multiplier loops at their
+port pairs. The beta multiplier is positive feedback below unity gain, so it
+prints its peak loop gain in place of a margin.
 
 ## 6 Repository
 
