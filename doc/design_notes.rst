@@ -171,6 +171,48 @@ headers are therefore L = 0.18.
 at tt than the conversion bench. Sizes were chosen in the deck and every
 figure above is from the bench.
 
+*Mixer starved at ss_cold.* With the 8 um2 device, the scaled couplers and
+R_L of 2.5 kohm the gain was 3.75 dB at ss_cold and 8.0 dB at tt. Each output
+carried a mean mixer current of 0.08 mA at ss_cold, the sink took 0.28 mA
+against R_L's 0.30 mA and the bleeder was nearly off. The LO-high gate sits
+only 0.10 V above vb_mix there, while the replica assumed 0.165 V, and the sink
+was sized to R_L's current rather than the mixer's. R_L was lengthened to
+7.4 kohm (four segments of L=29.4) with the sink reference following it, and
+the gain became 9.2 dB at ss_cold and 11.7 dB at tt.
+
+*Sinks wasting supply.* At 1.2 times R_L's current the four sinks drew
+0.49 mA each at tt. With the larger R_L and a sink reference of 268 kohm they
+carry about 0.8 times R_L's current, and the supply at tt fell from 10.84 to
+9.55 mA.
+
+*Level shift and supply.* vb_mix is the replica's gate less the tap voltage,
+so setting the level-shift ratio to the measured LO-high level (0.1045 of
+vdd) raised the mixer current and took the supply at tt to 10.07 mA. The
+replica feed was cut from 14 to 12 units. With R_L this large the output
+resistances set R_eff, so the lower current also raised the gain at ff_hot.
+
+*Bleeder degeneration.* Degenerating the bleeders with 360 ohm rather than
+120 ohm, to cut their noise, took the common mode to 0.476 V at ff_hot at
+1.4 V, because the bleeder could no longer source its current within the OTA's
+output range. It was kept at 120 ohm. A wider bleeder (W=960) moved the common
+mode by 2 mV and cost 0.15 dB of gain.
+
+*Buffer swing at ss_cold.* With the buffers scaled for the 8 um2 gate the
+output swing is 80% of vdd at ss_cold. Each stage there takes 120 to 170 ps
+per transition against a 207 ps half period. A 56 um output PMOS with a
+320 um header fixed the rising edge but left the low level at 0.26 V (80.6%).
+Wider first and second stages on top of it left stage 1 at 0.19 V and the
+record did not settle. A 48 um output PMOS with both headers doubled gave 75%
+and 0.94 mA more at tt. The NAND and first stage 1.33 to 1.5 times wider gave
+82.3% and 0.40 mA more at tt. The chain would need to be about 1.4 times
+stronger everywhere, with the buffer current in proportion, so the swing row
+stays open. A regulated buffer rail is the likely fix.
+
+*Development decks against signoff.* A copy of a run deck run without the
+simulator initialisation that signoff gives it (ngbehavior=hsa) read 0.4 mA
+more supply and 0.06 dB less gain. Development decks use the same
+initialisation.
+
 2.2 Bias, common mode and gate bias path
 ----------------------------------------
 
@@ -343,3 +385,59 @@ bench compares with ``gt``.
 through a zero-volt probe, whose current ngspice gives as flowing into its
 positive node. The root of the summed current is taken with that sign.
 
+*Choke nodes in the noise transient.* The noise transient stopped at 2.6 fs
+with a timestep too small, because each choke node floated between 10 H and a
+1e15 ohm open switch, a time constant of 10 fs. Each choke node has 1 fF to
+ground.
+
+*Bootstrap nodes at DC in the noise phases.* A plain operating point puts the
+AC-coupled nodes r and rg of each coupler at their DC (r at 0.645 V beside a
+0.446 V gate), so R_G carried the whole gate swing. The noise bench holds r and
+rg at their level at each phase and vctl at its mean.
+
+*No zero of the bias-path current.* The mismatch bench's DC sweep first held
+r and rg at DC and found no zero of a gate's mean bias-path current. It now
+reads every gate, r and rg at 8 phases of one LO period from a 24 ns run, and
+sweeps each phase with all 24 nodes forced there. A first version with only
+two LO states put every gate 5 to 8 mV low. The gates' mean bias-path current
+at the found points was still -101 to +40 pA in a separate transient, about
+-10 to +5 mV at an R_G near 100 Mohm, and those readings moved by up to 60 pA
+between windows, so each sample's start is known to about 5 mV.
+
+*Small-signal LO shares.* An AC analysis at the operating point reads the gate
+at 0.298 of the buffer swing, while the large-signal swing is 0.248, so the
+mismatch bench reads the levels from its short run.
+
+*Save list across analyses.* The save list of the short run carried over into
+the DC sweeps, so the probe currents were missing. The bench deletes it and
+saves all before the sweeps.
+
+*Compression at the wrong supply.* The compression deck's own vdd parameter
+overrode the corner's 1.4 V, so its figures at the ss corners were taken at
+1.8 V. The parameter was removed.
+
+*Compression stop margin.* The in-deck estimate of the drop read 0.1 dB above
+the post step at ss_cold, so the sweep stops at 1.3 dB rather than 1.1 dB.
+
+*Switch state in .ac.* After a transient the stability bench's hold switches
+stayed open in the AC analysis, although the operating point showed them
+closed. The gates are held through resistors set by alter.
+
+*Choke resonance.* 10 H chokes resonate with the gate network near 80 kHz and
+moved the CM loop gain by 9 dB there. The stability bench uses 1 MH, which
+moves the resonance near 300 Hz, below the sweep.
+
+*Voltage injection alone.* Voltage injection alone read the beta loop's peak
+as -4.9 dB against -6.1 dB with both injections, because the diode at the
+break is not low in impedance against the next gate. Every loop is broken by
+voltage and current injection.
+
+*vb_mix in the frozen state.* At ff_cold the frozen gates' bias paths draw
+about 1.3 uA through R_S and move vb_mix 32.5 mV from its running mean. The
+false-state check of the stability bench uses vbp, and vb_mix is printed.
+
+*Compensation capacitor of the CM loop.* The two W=640 bleeder gates dominate
+the OTA output node, so leaving the CM loop's compensation capacitor C5
+unconnected costs only 4.7 degrees of margin. The planted stability fault
+therefore lifts the sense-divider bypass capacitors off the tap instead, which
+takes the margin to 31 degrees at tt.
