@@ -52,9 +52,31 @@ tt, against the 10 mA limit, so this design could not be kept.
 1.4 Attempt 3: 8 um2 devices within the supply limit
 ----------------------------------------------------
 
-@ATTEMPT3
+The mixer device was halved to 8 um2 (four units of W=8 nf=2 L=0.25) so that
+the buffers fit the supply limit, with C_RF and C_LO scaled for its 45 fF gate
+(MIM 10.05 um and 6.5 um square) and the buffers scaled with them. The
+LO-high device carries about 0.73 mA, and R_L was lengthened to 7.4 kohm for
+gain. The bench also holds each coupler's bootstrap nodes at their level in
+every phase. In the sign-off run before the final one, on the schematic with
+the core extracted, the estimate was 22.54 dB at tt (two-state mean 24.14 dB),
+21.19 dB at ff_cold, 22.92 dB at ss_cold, 23.87 dB at ff_hot and 25.21 dB at
+ss_hot. At tt the device flicker gave 44.8% of the output noise, device
+thermal 34.4%, the bleeders 20.1%, R_L 0.55% and R_G 0.12%. At ss_hot device
+thermal noise leads (44.0%), because the gate swings only 0.32 V peak to peak
+there and the LO-low device conducts through much of the cycle. The figure is
+about 3.6 dB above the plan's floor for this area at tt, from the bleeders
+(about 1 dB), the lower current (0.73 mA against 1 mA) and the soft gate drive
+(b near 0.25).
 
 1.5 Conclusion
 --------------
 
-@CONCLUSION
+The supply limit and the noise row meet at the LO buffers. The plan's floor
+with an ideal drive is above 18 dB for an 8 um2 device at tt, and at 16 um2,
+where the floor is 16.0 dB, the buffers alone took 11.7 mA at tt. A softer
+drive (b near 0.25) was needed to keep even the 8 um2 design within 10 mA, and
+it raises the thermal part. Meeting 18 dB at every corner therefore needs a
+change of plan: a buffer rail regulated near 1.2 V (the buffer current goes as
+the rail), or a larger device driven with a resonant or lower-swing LO path.
+Neither fits the present architecture, and the row stays unmet with its best
+figure from the final sign-off run.
