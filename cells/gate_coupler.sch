@@ -43,10 +43,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -100 160 0 0 {name=C_B model=cap_mim_m3_1 W=2 
 C {devices/lab_pin.sym} -100 130 0 1 {name=l101 lab=r}
 C {devices/lab_pin.sym} -100 190 0 1 {name=l102 lab=lo}
 T {LO share of the bootstrap divider} -40 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 160 0 0 {name=C_BD model=cap_mim_m3_1 W=3.28 L=3.28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 160 0 0 {name=C_BD model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 130 0 1 {name=l103 lab=r}
 C {devices/lab_pin.sym} 240 190 0 1 {name=l104 lab=vss}
-T {sets r's LO share to the gate's own, b of the mixer gate} 300 200 0 0 0.15 0.15 {}
+T {r's LO share a little under the gate's, which
+centres the gate mean shift over tt, ss_cold and ff_cold} 300 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 580 160 0 0 {name=R_X W=0.35 L=197.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 580 130 0 1 {name=l105 lab=vb}
 C {devices/lab_pin.sym} 580 190 0 1 {name=l106 lab=r}
@@ -56,10 +57,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 920 160 0 0 {name=C_G model=cap_mim_m3_1 W=2 L
 C {devices/lab_pin.sym} 920 130 0 1 {name=l108 lab=rg}
 C {devices/lab_pin.sym} 920 190 0 1 {name=l109 lab=lo}
 T {LO share of MR's gate, n times r's so that MR's current does not follow the LO} 980 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 160 0 0 {name=C_GD model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 160 0 0 {name=C_GD model=cap_mim_m3_1 W=2.84 L=2.84 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 130 0 1 {name=l110 lab=rg}
 C {devices/lab_pin.sym} 1260 190 0 1 {name=l111 lab=vss}
-T {sets rg's share near 1.3 b} 1320 200 0 0 0.15 0.15 {}
+T {rg swings about 1.2 times r, trimmed together
+with C_BD on the gate_bias bench} 1320 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 160 0 0 {name=R_Y W=0.35 L=197.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 130 0 1 {name=l112 lab=vctl}
 C {devices/lab_pin.sym} 1600 190 0 1 {name=l113 lab=rg}
