@@ -150,7 +150,10 @@ save v(vdd) v(lo_ip) v(lo_qp) v(vb_mix) v(vbp)
 * period in which its channel's positive LO is high, over the last four LO
 * periods of the run. A check whose vectors are missing takes its else branch,
 * so every check below fails the run unless its condition holds.
-tran 2p 50n
+* 1 Tohm from every node and a 2 ps step ceiling, because the start of this
+* transient stopped with a timestep too small at node rf in some runs
+.option rshunt=1e12
+tran 2p 50n 0 2p
 set run = $curplot
 let supply = v(vdd)[0]
 let middle = supply / 2
