@@ -63,7 +63,7 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-typical: setup netlists layout
+typical: setup all
 	signoff sim signoff/farlow.toml conversion --corner tt
 
 check: setup all

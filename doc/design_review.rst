@@ -8,8 +8,9 @@
 The plan was reviewed before design work by reviewers who had no part in it and
 who were given only the requirements and the plan. Each finding below was shown
 with a concrete failing case. The plan was then changed, and the test or run
-named in the last column covers the fix. Status gives the result of that run in
-the sign-off run recorded in the README, on the schematic.
+named in the last column covers the fix. Status gives the result of that test or run in
+the sign-off run recorded in the README, on the schematic with the mixer core
+extracted.
 
 1.1 First review
 ----------------
@@ -33,7 +34,8 @@ The findings of the first review are listed in the following table.
      - Both OTA inputs are divided to about 0.18 V by matched res_high_po
        dividers. The bleeders are sized at ss_cold.
      - stability bench at ss_cold; output_common_mode row at every corner
-     - met at every corner but ss_cold, where the bias is starved (pending)
+     - met: common mode 0.506 to 0.561 V at every corner, phase margin 69
+       degrees or more
    * - DR-2
      - The gate bias resistor's noise at the IF does not cancel. With 100 kohm
        the DSB noise figure is near 30 dB.
@@ -41,7 +43,8 @@ The findings of the first review are listed in the following table.
      - Re{Z_gate} at 20 MHz is held to 50 ohm or less by a pfet_01v8
        pseudo-resistor of about 10 Mohm or more.
      - noise bench, which prints rg_share_pct beside nf_dsb_db
-     - R_G share under 1%; the noise figure itself is missed (pending)
+     - R_G share under 0.5% at every corner; the noise figure is missed
+       (pending)
    * - DR-3
      - With the bias set by the idle device, the LO-high current falls at
        ss_hot and the gain is about 6 dB.
@@ -49,7 +52,7 @@ The findings of the first review are listed in the following table.
      - a near 0.6, b near 0.25, a replica that holds the LO-high device, R_L
        near 2.5 kohm.
      - conversion bench at every corner
-     - met at tt and ff_cold; missed at ss_cold, ss_hot and ff_hot (pending)
+     - met: 9.5 dB or more at every corner, 8.9 dB or more at 1.4 V
    * - DR-4
      - Four LO buffers driving 80 fF each draw 6.1 to 6.7 mA, so the supply
        current exceeds 10 mA.
@@ -57,7 +60,8 @@ The findings of the first review are listed in the following table.
      - b near 0.25 cuts each LO load to about 62 fF, and 50 to 70 ps edges are
        accepted.
      - supply_ma and lo_buffer_ma of the conversion bench at tt
-     - met at tt (8.4 mA, buffers 5.4 mA over their 4.5 mA budget)
+     - supply met at tt (9.74 mA); the buffers draw 6.76 mA against their 5.5
+       mA budget
    * - DR-5
      - The offset is largest at the cold corners, which the mismatch runs left
        out.
@@ -65,8 +69,8 @@ The findings of the first review are listed in the following table.
      - The mismatch rows run at tt, ss_cold and ff_cold, and each mixer device
        has W*L of 4 um^2 or more.
      - mismatch bench at tt, ss_cold and ff_cold
-     - met at tt and ff_cold (3 sigma within 50 mV); not measured at ss_cold
-       (pending)
+     - met at tt and ff_cold except the Q offset (pending); ss_cold samples
+       unsettled (pending)
    * - DR-6
      - A transient started from the plain operating point leaves every gate
        b*vdd/2 from its running level, which reads the gain high.
@@ -75,7 +79,8 @@ The findings of the first review are listed in the following table.
        refuses a record whose half-window gains differ by more than 0.1 dB.
      - tests of the post step (a growing and a settling record are refused);
        conversion and mismatch benches
-     - met: tests pass, and every transient is checked
+     - met: tests pass, and every transient is checked; some ss_cold mismatch
+       samples are refused (pending)
    * - DR-7
      - Four powers around -18 dBm do not reach the 1 dB point of a -12 dBm
        design.
@@ -83,7 +88,7 @@ The findings of the first review are listed in the following table.
      - RF is stepped from -24 dBm in 3 dB steps, and a run with no bracketing
        pair fails.
      - compression bench; tests with a known P1dB and with no bracket
-     - met at four corners; ss_cold has no bracket (pending)
+     - met: -7.5 to -11.4 dBm at every corner
    * - DR-8
      - The sense tap adds a 200 MHz pole that takes the phase margin to about
        35 degrees.
@@ -91,7 +96,7 @@ The findings of the first review are listed in the following table.
      - Each upper divider resistor is bypassed by a MIM in the divider ratio,
        and the crossover is set at ss_cold.
      - stability bench at every corner
-     - 72 to 75 degrees where measured; ss_cold pending
+     - met: 69 to 74 degrees at every corner
    * - DR-9
      - A loop whose OTA is off balances at picoamperes and shows a kilohertz
        crossover with 90 degrees of margin.
@@ -99,7 +104,7 @@ The findings of the first review are listed in the following table.
      - The stability bench runs at the frozen-LO point and prints ugb_mhz,
        held to a floor by a project row.
      - cm_crossover row
-     - 41 to 72 MHz where measured; ss_cold pending
+     - met: 19 to 45 MHz at every corner
    * - DR-10
      - Four corners and 60 samples need about 250 CPU minutes, and the gain
        bench drove RF at 2.46 GHz.
@@ -107,7 +112,7 @@ The findings of the first review are listed in the following table.
      - Settled starts shorten each transient, compression is one stepped run,
        and RF is 2.44 GHz with LO at 2.42 GHz.
      - the CI time recorded in the README
-     - recorded in the README
+     - recorded in the README; over the 30 minute aim (pending)
    * - DR-11
      - With en low the outputs push current into the filter model, and a
        restart by en was never run.
@@ -115,7 +120,7 @@ The findings of the first review are listed in the following table.
      - The power-down figure is taken with the filter model powered down, and
        the startup bench takes en low and high again at full vdd.
      - startup bench at every corner; power_down_current row
-     - met at four corners; 12.5 uA at ff_hot (pending)
+     - met: under 1 uA at every corner
    * - DR-12
      - At ss_cold the beta multiplier's PMOS diode needs about 1.05 V, and the
        LO buffers switch slowly because Vtn + abs(Vtp) exceeds 1.4 V.
@@ -123,7 +128,7 @@ The findings of the first review are listed in the following table.
      - One gate-source voltage stacks in each bias branch, and LO edges of 50
        to 70 ps are budgeted.
      - startup and conversion benches at ss_cold, with lo_edge_ps printed
-     - bias starts at every corner; LO edge printed, gate swing short at ss (pending)
+     - bias starts at every corner; buffer swing 80% at ss_cold (pending)
 
 1.2 Second review
 -----------------
@@ -151,7 +156,7 @@ held for the plan as written.
        gate mean at which the cycle-average bias-path current is zero.
      - gate_bias bench and the rows gate_bias_shift (every corner) and
        gate_bias_shift_mismatch (20 samples), each within 10 mV
-     - met at tt, ss_hot, ff_hot and ff_cold nominal; mismatch missed at ff_cold and ss_cold not measured (pending)
+     - met: shift within 0.3 mV at every corner, 3 sigma within 0.9 mV
    * - R2-2
      - No figure checks the 0.55 V common mode, and at 1.98 V the OTA output
        may not rise far enough to cut the bleeders, lifting the outputs by
@@ -159,7 +164,7 @@ held for the plan as written.
      - major
      - The conversion bench prints each channel's output common mode.
      - output_common_mode row, 0.50 to 0.60 V at every corner
-     - met at every corner but ss_cold (pending)
+     - met at every corner and at 1.4 V; 0.496 V at one crossing (pending)
    * - R2-3
      - Compression referred to the -24 dBm step reads a -19 dBm design as
        about -18 dBm, because that step is already compressed.
@@ -196,7 +201,7 @@ DR-22 to DR-26 are that reader's findings.
        rail swing into its real load, and the conversion bench prints the
        buffer output swing.
      - lo_buffer_swing row (90% of vdd) at every corner
-     - @DR13
+     - met at every corner but ss_cold, 80% (pending)
    * - DR-14
      - At tt the LO-high mixer devices give 91% of the output noise at 20 MHz
        (70% flicker, 20% channel thermal) and the estimate is 23.3 dB.
@@ -206,7 +211,7 @@ DR-22 to DR-26 are that reader's findings.
        at 16 phases of the same run's waveforms.
      - noise bench at every corner with its shares, and tests of the phase
        combination
-     - @DR14
+     - 21.2 to 25.2 dB, out of reach after three recorded attempts (pending)
    * - DR-15
      - The constant-gm reference halves at -40 C while R_L's current does not,
        so the common mode is 1.167 V at ss_cold and 0.84 V at ff, -40 C,
@@ -216,7 +221,8 @@ DR-22 to DR-26 are that reader's findings.
        constant NMOS sinks whose current follows R_L's.
      - output_common_mode rows at each corner's supply and at 1.4 V, and the
        crossing runs
-     - @DR15
+     - met: 0.506 to 0.561 V at every corner, 0.508 V or more at 1.4 V; 0.496 V
+       at one crossing (pending)
    * - DR-16
      - At ss_cold the pfet chain of R_G carries under a femtoampere, so
        nothing sets the gate DC and the gates would settle in seconds.
@@ -224,7 +230,7 @@ DR-22 to DR-26 are that reader's findings.
      - R_G is one nfet in weak inversion whose source end and gate follow
        the LO, held between 40 Mohm and 1 Gohm, with a linear start-up tie.
      - gate_bias_resistance row and gate_settling row at every corner
-     - @DR16
+     - met: R_G 77 to 288 Mohm, settling 1.1 to 2.0 us
    * - DR-17
      - Gates first settled at vb_mix stay at 0.68 V after en falls and the
        supply draws 271 uA at tt. The startup bench never charged them.
@@ -232,7 +238,7 @@ DR-22 to DR-26 are that reader's findings.
      - en low pulls every gate to vss through stacked nfets, and the startup
        bench settles the gates before en falls.
      - power_down_current row at every corner
-     - @DR17
+     - met: under 1 uA at every corner
    * - DR-18
      - With en low the W=40 output PMOS of the four buffers leak 12.4 uA at
        ff_hot.
@@ -240,7 +246,7 @@ DR-22 to DR-26 are that reader's findings.
      - The buffers are powered down through L=0.18 headers, so no wide device
        is off with full vdd across it.
      - power_down_current row at ff_hot
-     - @DR18
+     - met: 0.82 uA at ff_hot
    * - DR-19
      - The mismatch bench ties every sample's gate mean to vb_mix. At ff_cold
        +10 mV on one gate moves the I offset by 36 mV.
@@ -248,7 +254,7 @@ DR-22 to DR-26 are that reader's findings.
      - Each sample finds its own eight gates' zero-mean-current points by DC
        and the transient starts every gate there.
      - mismatch bench at tt, ss_cold and ff_cold
-     - @DR19
+     - bench runs at the three corners; start within about 5 mV (pending)
    * - DR-20
      - The noise, stability and gate_bias benches hold the gates at 0.25 of
        vdd, while the circuit gives 0.23 at tt and 0.06 at ss_hot.
@@ -256,7 +262,7 @@ DR-22 to DR-26 are that reader's findings.
      - Each bench takes the gate levels from its own transient of the
        circuit at that corner.
      - noise and stability benches at every corner
-     - @DR20
+     - met: both benches take the levels of their own transient
    * - DR-21
      - bias_gen's replica and level-shift loops are feedback amplifiers with
        no stability figure.
@@ -264,7 +270,7 @@ DR-22 to DR-26 are that reader's findings.
      - The stability bench breaks every loop and prints its margin and
        crossover.
      - cm_phase_margin row, which judges every loop's pm_deg
-     - @DR21
+     - met: 69 degrees or more for every loop, beta loop gain -5.5 to -6.2 dB
    * - DR-22
      - One gate mean moves its output by about 3.6 V/V at ff_cold, so four
        gates at 10 mV take 107 mV of the 100 mV offset limit.
@@ -273,7 +279,7 @@ DR-22 to DR-26 are that reader's findings.
        3 sigma, and the offset budget carries the term.
      - gate_bias_shift_mismatch row at 3 mV; mismatch bench with each
        sample's own gate shifts
-     - @DR22
+     - gate shift met (3 sigma within 0.9 mV); Q offset missed (pending)
    * - DR-23
      - With an R_G of 5 Mohm, Re{Z_gate} is 103 ohm at ss_hot and R_G alone
        takes the noise figure to about 18.4 dB.
@@ -281,7 +287,7 @@ DR-22 to DR-26 are that reader's findings.
      - R_G of 40 Mohm or more hot, and R_G's noise combined as slow against
        the LO.
      - gate_bias_resistance row; R_G's share in the noise bench
-     - @DR23
+     - met: 77 Mohm or more, R_G share under 0.5%
    * - DR-24
      - A bare switch to vb_mix either stops the gate swing and traps the mean
        or rectifies it by about 25 mV, and the gate is still 16 mV off at
@@ -290,7 +296,7 @@ DR-22 to DR-26 are that reader's findings.
      - The tie is a 200 kohm res_high_po through a switch, linear and far
        above the gate reactance.
      - gate_settling row at every corner
-     - @DR24
+     - met: 2.0 us or less at every corner
    * - DR-25
      - Buffers strong enough for ss_hot and four outputs at 1 mA take the
        supply to about 11.2 mA at tt.
@@ -298,7 +304,7 @@ DR-22 to DR-26 are that reader's findings.
      - The buffers are sized at ss_hot first, and the core is budgeted
        against what is left (9.4 mA in all).
      - supply_current row; lo_buffer_ma of the conversion bench at tt
-     - @DR25
+     - met: 9.74 mA at tt, buffers 6.76 mA
    * - DR-26
      - I_RL/I_dev spans about 6 to 1 over the corners and crossings, while a
        bleeder share of 10 to 70% spans 3 to 1.
@@ -306,4 +312,4 @@ DR-22 to DR-26 are that reader's findings.
      - As DR-15, a loop that adds and takes current. The crossings include
        ff, -40 C, 1.98 V, resistors high.
      - output_common_mode rows and the crossing runs
-     - @DR26
+     - met at every corner; 0.496 V at one crossing (pending)

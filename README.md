@@ -124,10 +124,13 @@ set-up on a fresh machine with the tools of this workplace.
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, netlists the cells and runs the whole circuit at typical, printing its figures |
-| `bash .ci/run` | the whole check that CI runs: packages, netlists, `make test`, then `signoff run` on every configuration in signoff/ |
+| `make typical` | installs the Python packages, netlists the cells, draws the core and runs the whole circuit at typical, printing its figures |
+| `bash .ci/run` | the whole check that CI runs: packages, netlists, layout, `make test`, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (results in doc/crossings.rst) |
+| `make layout-plot` | regenerates doc/mixer_core_layout.png from the drawn core |
 
-`make test` runs the measurement tests alone.
+`make test` runs the measurement tests alone. The design has no clocked
+logic, so no logic bench, reset test or digital flow applies.
 
 The project needs `signoff`, the sign-off command of this workplace, which runs
 the benches at every corner and holds each figure to the specification. Only
@@ -188,9 +191,11 @@ prints its peak loop gain in place of a margin.
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaves and symbols, netlisted by `make netlists` into build/cells |
-| spice/ | the hand-written top level |
+| spice/ | the hand-written top level and its wire loads |
+| layout/ | the Magic script of the mixer core and the script that plots it |
 | bench/ | ngspice decks and fixtures |
 | farlow/ | measurement code (Python, numpy and scipy) |
-| tests/ | pytest of the measurement code, with its cases in tests/cases |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| tests/ | pytest of the measurement code, its cases in tests/cases and the planted faults in tests/faults |
+| signoff/ | the two configurations, their locked limits and the pending list |
+| crossings/ | the configuration of the crossing runs |
+| doc/ | design review, design notes, noise attempts, crossings and the layout |
