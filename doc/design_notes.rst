@@ -281,6 +281,19 @@ the conversion bench at that crossing (ff models, res_high and cap_high), the
 output common mode is 0.563 V with the bleeders at 0.16 mA and the sinks at
 0.50 mA. The first cut's bleeders were off there.
 
+*Gate mean shift after the coupler change.* With C_BD and C_GD left as they
+were trimmed for the 16 um2 device, the gate_bias bench gave a shift of 3.6 to
+4.2 mV at tt, ss_cold and ff_cold, and 20 samples at tt gave 2.5 to 4.9 mV, so
+the 3 mV row was missed by the nominal offset, not by the spread. The node r
+swung about 6% less than the gate (state means 371 against 394 mV at tt), and
+the shift goes roughly as e(e - 2k)/(2 Vt), where e is the gate's swing less
+r's and k what is left of R_G's gate-source swing. C_BD of 3.17 um brings r's
+swing close to the gate's, and C_GD of 2.84 um centres the three corners. The
+shift is then within 0.25 mV at every corner, with a sigma of 0.08 to 0.28 mV.
+The shift moves about 9 mV per um of C_BD at tt, and a C_BD of 2.56 um
+overdrove r so far (474 against 394 mV) that the bias-path current had no
+zero in the bench's range.
+
 2.3 Mixer core layout
 ---------------------
 
@@ -441,3 +454,13 @@ the OTA output node, so leaving the CM loop's compensation capacitor C5
 unconnected costs only 4.7 degrees of margin. The planted stability fault
 therefore lifts the sense-divider bypass capacitors off the tap instead, which
 takes the margin to 31 degrees at tt.
+
+*Startup time-out at ff_cold.* The startup bench's whole-circuit transient
+of about 25 us ran for more than 10 minutes at ff_cold while other benches
+shared the machine, so its time-out was raised to 40 minutes.
+
+*Output wire of the drawn core.* The extraction puts 68 fF to vss on each I
+output and 43 fF on each Q output, because the I tracks are longer. At the
+20 MHz IF and 7.4 kohm this moves the I/Q phase by a fraction of a degree, and
+the quadrature and I/Q gain rows are met on the extraction.
+
