@@ -460,7 +460,7 @@ of about 25 us ran for more than 10 minutes at ff_cold while other benches
 shared the machine, so its time-out was raised to 40 minutes.
 
 *Output wire of the drawn core.* The extraction puts 68 fF to vss on each I
-output and 43 fF on each Q output, because the I tracks are longer. At the
-20 MHz IF and 7.4 kohm this moves the I/Q phase by a fraction of a degree, and
-the quadrature and I/Q gain rows are met on the extraction.
+output and 43 fF on each Q output, because the I tracks are longer. Beside the filter model's 0.5 pF a side
+this is a small difference, and the quadrature reads within 0.3 degrees of
+90 at every corner on the extraction. The imbalance is left in the layout.
 
