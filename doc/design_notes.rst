@@ -461,6 +461,6 @@ shared the machine, so its time-out was raised to 40 minutes.
 
 *Output wire of the drawn core.* The extraction puts 68 fF to vss on each I
 output and 43 fF on each Q output, because the I tracks are longer. Beside the filter model's 0.5 pF a side
-this is a small difference, and the quadrature reads within 0.3 degrees of
+this is a small difference, and the quadrature reads within 0.4 degrees of
 90 at every corner on the extraction. The imbalance is left in the layout.
 
