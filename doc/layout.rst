@@ -47,31 +47,31 @@ The core is 129.25 um by 72.45 um (9364 um2, figure mixer_core.area_um2),
 against 129.25 um by 88.45 um (11432 um2) for the earlier W=8 core. The width is set by the eighteen R_L segments and does not change.
 
 1.2 Results
------------
 
-``make layout`` reports no Magic DRC error, and
-``signoff run signoff/core.toml --only drc,lvs,pex`` passes drc (Magic and
-the kit's KLayout deck), lvs and pex. The conversion figures below are each
-from one run of ``signoff sim signoff/core.toml conversion --corner tt`` on
-the extracted core, and with ``--schematic`` on the schematic core.
+The R_L segments were later lengthened to L=29.4 (7.4 kohm a load), which
+widens the core to 11899 um2 (figure mixer_core.area_um2) with the same
+floorplan. In the CI run on commit b0f2271, ``signoff run signoff/core.toml``
+gave SIGNOFF PASS: Magic DRC and the kit's KLayout deck find no error, netgen
+LVS matches, and the planted R_L segment fault fails LVS. The conversion bench
+of that configuration runs the whole circuit with the core extracted, and its
+figures are given in the following table.
 
-=======================  ===============  ===============
-Figure at tt             Extracted core   Schematic core
-=======================  ===============  ===============
-gain_db, I               10.471 dB        10.692 dB
-gain_db, Q               10.488 dB        10.698 dB
-quadrature_deg           90.11 deg        89.995 deg
-iq_gain_db               -0.017 dB        -0.006 dB
-supply_ma                12.743 mA        12.800 mA
-=======================  ===============  ===============
+=======  ==============  ==============
+Corner   gain_db, I, Q   iq_gain_db
+=======  ==============  ==============
+tt       11.66, 11.69    -0.028
+ss_cold  10.24, 10.25    -0.013
+ss_hot   10.45, 10.46    -0.013
+ff_hot   9.54, 9.56    -0.016
+ff_cold  11.60, 11.60    -0.002
+=======  ==============  ==============
 
-The row extracted_iq_balance is met at -0.017 dB, within its 0.2 dB.
+The row extracted_iq_balance (0.2 dB) is met at every corner.
 
 The wiring capacitance of each net below is the sum of the coupling
 capacitors on that net in build/extracted/mixer_core.spice, written by
-``signoff extract signoff/core.toml mixer_core``. The W=8 figures come from
-the same extraction of the W=8 core with its own schematic. The pex figure
-mixer_core.wiring_fF is 402.1 fF, against 405.9 fF for the W=8 core.
+``signoff extract signoff/core.toml mixer_core`` from the core before R_L was
+lengthened.
 
 =======================  ==============  ==============
 Net                      W=4 core (fF)   W=8 core (fF)
