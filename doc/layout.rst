@@ -47,6 +47,7 @@ The core is 129.25 um by 72.45 um (9364 um2, figure mixer_core.area_um2),
 against 129.25 um by 88.45 um (11432 um2) for the earlier W=8 core. The width is set by the eighteen R_L segments and does not change.
 
 1.2 Results
+-----------
 
 The R_L segments were later lengthened to L=29.4 (7.4 kohm a load), which
 widens the core to 11899 um2 (figure mixer_core.area_um2) with the same
@@ -62,7 +63,7 @@ Corner   gain_db, I, Q   iq_gain_db
 tt       11.66, 11.69    -0.028
 ss_cold  10.24, 10.25    -0.013
 ss_hot   10.45, 10.46    -0.013
-ff_hot   9.54, 9.56    -0.016
+ff_hot   9.54, 9.56      -0.016
 ff_cold  11.60, 11.60    -0.002
 =======  ==============  ==============
 
