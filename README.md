@@ -70,52 +70,69 @@ The ports of farlow_mixer are listed in the following table.
 
 ## 3 Results
 
-The figures below come from the sign-off run of CI on commit 186e019 (`signoff
-run signoff/farlow.toml`, verdict SIGNOFF OPEN), all simulated on the
-schematic with estimated wire loads. No block is drawn yet, so no figure comes
-from an extracted layout, and the Verilog-A model is not built yet. The
-specification's rows are listed first, followed by the project's own rows.
+The figures below come from the CI run on commit b0f2271 (`bash .ci/run` on a
+clean clone, `signoff run` on both configurations, verdicts SIGNOFF PASS for the core configuration; the whole-circuit configuration had not finished when this table was written, see below). In
+every bench the mixer core is simulated from its extraction and the other
+blocks from their schematics with estimated wire loads, so each figure is
+marked "extracted core". The noise figure is an estimate from .noise at 16
+frozen LO phases, as section 5 describes. The Verilog-A model is not built
+yet. The specification's rows are listed first, then the project's own rows.
 
-| Row | Limit | tt | Other corners | Status |
-|---|---|---|---|---|
-| Conversion gain, whole circuit at tt | 8 dB min | 10.31 dB | | met |
-| Conversion gain, every corner | 8 dB min | 10.31 dB | 3.15 (ss_cold), 2.19 (ss_hot), 6.67 (ff_hot), 10.57 (ff_cold) | missed, pending |
-| Quadrature, Q against I | 85 to 95 deg | 89.99 deg | 89.98 to 90.00 | met |
-| Input P1dB | -18 dBm min | -9.28 dBm | -12.39 (ss_hot), -9.99 (ff_hot), -8.60 (ff_cold), none found up to -3 dBm (ss_cold) | not measured at ss_cold, pending |
-| DSB noise figure, estimate | 18 dB max | 23.3 dB | 29.9 (ss_cold), 31.9 (ss_hot), 24.4 (ff_hot), 22.1 (ff_cold) | missed, pending |
-| I/Q gain mismatch, 3 sigma of 20 | 0.6 dB max | -0.32 to 0.27 dB | -0.27 to 0.24 (ff_cold); 15 of 20 ss_cold samples unsettled | not measured at ss_cold, pending |
-| I offset, 3 sigma of 20 | 100 mV max | -37 to 29 mV | -33 to 31 (ff_cold); ss_cold as above | not measured at ss_cold, pending |
-| Q offset, 3 sigma of 20 | 100 mV max | -49 to 46 mV | -50 to 45 (ff_cold); ss_cold as above | not measured at ss_cold, pending |
-| CM loop phase margin | 50 deg min | 72.1 deg | 73.6 (ss_hot), 74.6 (ff_hot), 74.6 (ff_cold); loop gain under 20 dB at ss_cold | not measured at ss_cold, pending |
-| Supply current at tt | 10 mA max | 8.39 mA (LO buffers 5.44 mA) | | met |
-| Bias start-up current | 5 uA min | 15.8 uA | 8.3 to 24.3 | met |
-| Model agreement | 1 dB max | | | model not built, pending |
-| IIP3 on the model (stretch) | -8 dBm min | | | model not built |
-| Gain at 1.4 V (stretch) | 11 dB min | 9.11 dB | 2.19 to 8.71 | missed, printed |
-| Output common mode | 0.50 to 0.60 V | 0.537 V | 0.546 to 0.552, 1.167 (ss_cold) | missed at ss_cold, pending |
-| CM loop crossover | 10 MHz min | 52.0 MHz | 41.2 to 71.7; ss_cold as above | not measured at ss_cold, pending |
-| Power-down current | 10 uA max | 0.018 uA | 12.45 (ff_hot), under 0.1 elsewhere | missed at ff_hot, pending |
-| Gate bias shift | 10 mV max | 0.003 mV | within 0.8; under the simulator's floor at ss_cold | not measured at ss_cold, pending |
-| Gate bias shift, 3 sigma of 20 | 10 mV max | -7.7 to 6.8 mV | -13.7 to 10.8 (ff_cold); ss_cold as above | missed, pending |
+The conversion, compression and noise rows and the core configuration are
+from that CI run. The whole-circuit run had not reached its other benches
+when this table was written, so their figures come from single-bench runs
+(`signoff sim signoff/farlow.toml BENCH --corner CORNER`) on the same
+circuit: stability at tt, ss_cold and ff_cold, startup at ff_cold and the
+gate_bias bench after the coupler's final trim; stability at ss_hot and
+ff_hot, startup at the other corners and the mismatch samples from a
+sign-off run on commit e0f6697, before that trim; the conversion runs at
+1.4 V from single-bench runs on commit d0bf5dc, with ff_hot at 1.4 V from the
+crossing ff_hot_low_supply on commit 502cede.
 
-The same run gave an LO edge (20 to 80%) at a mixer gate of 42 ps and a gate
-swing of 0.42 V peak to peak at tt, against 59 ps and 0.15 V at ss_cold. The
-noise estimate at tt puts 0.0002% of the circuit's noise in the eight gate
-bias paths. The whole CI run, from the build to the verdict, took 21 minutes
-on 8 cores. In that run one conversion transient took 76 s of wall time, one
-mismatch sample 101 s, the noise bench 46 s and the compression bench 467 s,
-which is twice its plan of 4 minutes because its nine 55 ns steps make a
-530 ns transient. After that run the startup, noise and stability benches took
-en and vref_cm through 1 kohm as the other benches do. Rerun at every corner
-with signoff sim, their rows kept the same status and the noise estimate moved
-by 0.05 dB at most.
+| Row | Limit | tt | Other corners | Source | Status |
+|---|---|---|---|---|---|
+| Conversion gain, whole circuit at tt | 8 dB min | 11.66 dB | | extracted core | met |
+| Conversion gain, every corner and at 1.4 V | 8 dB min | 11.66 dB (10.81 at 1.4 V) | 10.24 (ss_cold), 10.45 (ss_hot), 9.54 (ff_hot), 11.60 (ff_cold); 10.24 (ss_cold), 10.45 (ss_hot), 8.89 (ff_hot), 10.21 (ff_cold) at 1.4 V | extracted core | met |
+| Quadrature, Q against I | 85 to 95 deg | 90.13 deg | 90.08 to 90.30 | extracted core | met |
+| Input P1dB | -18 dBm min | -10.44 dBm | -7.69 (ss_cold), -11.44 (ss_hot), -9.93 (ff_hot), -9.43 (ff_cold) | extracted core | met |
+| DSB noise figure, estimate | 18 dB max | 22.54 dB | 22.90 (ss_cold), 25.19 (ss_hot), 23.87 (ff_hot), 21.21 (ff_cold) | extracted core | missed after three attempts, pending |
+| I/Q gain mismatch, 3 sigma of 20 | 0.6 dB max | -0.38 to 0.40 dB | -0.27 to 0.33 (ff_cold); ss_cold not measured, 6 of 20 samples unsettled | extracted core | not measured at ss_cold, pending |
+| I offset, 3 sigma of 20 | 100 mV max | -79 to 73 mV | -65 to 79 (ff_cold); ss_cold as above | extracted core | not measured at ss_cold, pending |
+| Q offset, 3 sigma of 20 | 100 mV max | -111 to 72 mV | -107 to 82 (ff_cold); ss_cold as above | extracted core | missed, pending |
+| Phase margin, every loop | 50 deg min | 70.4 deg | 68.0 (ss_cold), 71.9 (ss_hot), 73.5 (ff_hot), 68.9 (ff_cold); level-shift loop 90 to 93 | extracted core | met |
+| Supply current at tt | 10 mA max | 9.73 mA (LO buffers 6.75 mA) | | extracted core | met |
+| Bias start-up current | 5 uA min | 15.8 uA | 8.3 (ss_cold), 14.1 (ss_hot), 24.3 (ff_hot), 16.4 (ff_cold) | extracted core | met |
+| Model agreement | 1 dB max | | | | model not built, pending |
+| IIP3 on the model (stretch) | -8 dBm min | | | | model not built |
+| Gain at 1.4 V (stretch) | 11 dB min | 10.81 | 10.24 (ss_cold), 10.45 (ss_hot), 8.89 (ff_hot), 10.21 (ff_cold) | extracted core | missed, printed |
+| Output common mode | 0.50 to 0.60 V | 0.535 V | 0.506 (ss_cold), 0.511 (ss_hot), 0.561 (ff_hot), 0.543 (ff_cold) | extracted core | met |
+| Output common mode at 1.4 V | 0.50 to 0.60 V | 0.511 V | 0.506 (ss_cold), 0.511 (ss_hot), 0.508 (ff_hot), 0.508 (ff_cold) | extracted core | 0.506 (ss_cold), 0.511 (ss_hot), 0.508 (ff_hot), 0.508 (ff_cold)STATUS |
+| LO buffer swing | 90% of vdd min | 105.0% | 80.4 (ss_cold), 92.4 (ss_hot), 104.5 (ff_hot), 106.0 (ff_cold) | extracted core | missed at ss_cold, pending |
+| CM loop crossover | 10 MHz min | 37.3 MHz | 18.8 (ss_cold), 27.6 (ss_hot), 44.9 (ff_hot), 43.8 (ff_cold) | extracted core | met |
+| Beta multiplier loop gain | -20 to -3 dB | -6.12 dB | -5.53 (ss_cold), -6.15 (ss_hot), -6.20 (ff_hot), -6.08 (ff_cold) | extracted core | met |
+| Power-down current | 10 uA max | 0.004 uA | 0.0006 (ss_cold), 0.016 (ss_hot), 0.82 (ff_hot), 0.002 (ff_cold) | extracted core | met |
+| Gate settling after en | 20 us max | 1.32 us | 1.59 (ss_cold), 1.96 (ss_hot), 1.08 (ff_hot), 1.04 (ff_cold) | extracted core | met |
+| Gate bias shift | 10 mV max | -0.06 mV | 0.23 (ss_cold), 0.24 (ss_hot), -0.04 (ff_hot), 0.00 (ff_cold) | schematic coupler | met |
+| Gate bias shift, 3 sigma of 20 | 3 mV max | -0.32 to 0.18 mV | -0.09 to 0.53 (ss_cold), -0.86 to 0.82 (ff_cold) | schematic coupler | met |
+| R_G with the LO running | 40 to 1000 Mohm | 127 Mohm | 179 (ss_cold), 288 (ss_hot), 98 (ff_hot), 77 (ff_cold) | schematic coupler | met |
+| I/Q gain balance, nominal (core configuration) | 0.2 dB max | -0.028 dB | -0.013 (ss_cold), -0.013 (ss_hot), -0.016 (ff_hot), -0.002 (ff_cold) | extracted core | met |
 
-Every miss stands in signoff/pending with its figure and cause. Most come
-from two first-cut faults at the slow corners: the beta multiplier's current
-falls to half at ss_cold, which starves the mixer and the CM loop, and the LO
-buffers give too little gate swing at 1.4 V on the slow process. The noise
-figure misses at every corner, because the mixer devices' own thermal and
-flicker noise at 20 MHz dominate.
+The planted faults were both caught: the R_L segment left out of the layout
+fails LVS, and the sense-divider bypass lifted off its tap takes the CM loop's
+phase margin under 50 degrees. The drawn core is clean in Magic DRC and the
+kit's KLayout deck and matches in netgen LVS, and its area is 11899 um2. At tt
+the noise estimate puts 44.8% of the output noise in the mixer devices'
+flicker, 34.4% in their channel noise, 20.1% in the bleeders, 0.55% in R_L
+and 0.19% in R_G. The whole CI run, from the build to the last verdict, had
+not finished 75 minutes after it started on 8 cores, well over the aim of 30
+minutes, mostly in the 60 mismatch samples (about 3 CPU minutes each) and the
+60 gate_bias samples.
+
+Every miss stands in signoff/pending with its figure and cause. The noise
+figure is out of reach in this architecture within the 10 mA supply, as
+doc/noise_attempts.rst records. The LO buffers do not swing rail to rail at
+ss_cold, although the gain there is met. The crossings of the ranges are
+recorded in doc/crossings.rst.
 
 ## 4 Use
 
