@@ -84,8 +84,10 @@ when this table was written, so their figures come from single-bench runs
 (`signoff sim signoff/farlow.toml BENCH --corner CORNER`) on the same
 circuit: stability at tt, ss_cold and ff_cold, startup at ff_cold and the
 gate_bias bench after the coupler's final trim; stability at ss_hot and
-ff_hot, startup at the other corners and the mismatch samples from a
-sign-off run on commit e0f6697, before that trim; the conversion runs at
+ff_hot, startup at the other corners and the ff_cold mismatch samples from a
+sign-off run on commit e0f6697, before that trim, whose ss_cold samples also
+failed the settling check (6 of 20); the tt mismatch samples and the ss_cold
+settling failures are from the CI run; the conversion runs at
 1.4 V from single-bench runs on commit d0bf5dc, with ff_hot at 1.4 V from the
 crossing ff_hot_low_supply on commit 502cede.
 
@@ -96,9 +98,9 @@ crossing ff_hot_low_supply on commit 502cede.
 | Quadrature, Q against I | 85 to 95 deg | 90.13 deg | 90.08 to 90.30 | extracted core | met |
 | Input P1dB | -18 dBm min | -10.44 dBm | -7.69 (ss_cold), -11.44 (ss_hot), -9.93 (ff_hot), -9.43 (ff_cold) | extracted core | met |
 | DSB noise figure, estimate | 18 dB max | 22.54 dB | 22.90 (ss_cold), 25.19 (ss_hot), 23.87 (ff_hot), 21.21 (ff_cold) | extracted core | missed after three attempts, pending |
-| I/Q gain mismatch, 3 sigma of 20 | 0.6 dB max | -0.38 to 0.40 dB | -0.27 to 0.33 (ff_cold); ss_cold not measured, 6 of 20 samples unsettled | extracted core | not measured at ss_cold, pending |
-| I offset, 3 sigma of 20 | 100 mV max | -79 to 73 mV | -65 to 79 (ff_cold); ss_cold as above | extracted core | not measured at ss_cold, pending |
-| Q offset, 3 sigma of 20 | 100 mV max | -111 to 72 mV | -107 to 82 (ff_cold); ss_cold as above | extracted core | missed, pending |
+| I/Q gain mismatch, 3 sigma of 20 | 0.6 dB max | -0.39 to 0.40 dB | -0.27 to 0.33 (ff_cold); ss_cold not measured, 6 of 20 samples unsettled | extracted core | not measured at ss_cold, pending |
+| I offset, 3 sigma of 20 | 100 mV max | -76 to 72 mV | -65 to 79 (ff_cold); ss_cold as above | extracted core | not measured at ss_cold, pending |
+| Q offset, 3 sigma of 20 | 100 mV max | -111 to 73 mV | -107 to 82 (ff_cold); ss_cold as above | extracted core | missed, pending |
 | Phase margin, every loop | 50 deg min | 70.4 deg | 68.0 (ss_cold), 71.9 (ss_hot), 73.5 (ff_hot), 68.9 (ff_cold); level-shift loop 90 to 93 | extracted core | met |
 | Supply current at tt | 10 mA max | 9.73 mA (LO buffers 6.75 mA) | | extracted core | met |
 | Bias start-up current | 5 uA min | 15.8 uA | 8.3 (ss_cold), 14.1 (ss_hot), 24.3 (ff_hot), 16.4 (ff_cold) | extracted core | met |
