@@ -135,6 +135,37 @@ that is named, in single-bench runs of the project's benches
 named are those of the run that showed the failure, and some have changed
 since.
 
+The design departs from the plan in the points listed in the following
+table, each for the reason given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Plan
+     - Design
+     - Reason
+   * - Mixer device
+     - about 16 um2, 1 mA LO-high
+     - 8 um2, about 0.73 mA LO-high
+     - the buffers for 16 um2 drew 11.7 mA at tt
+   * - R_L
+     - about 2.5 kohm
+     - 7.4 kohm
+     - gain at the slow corners at no supply cost
+   * - Common mode
+     - bleeders add current
+     - bleeders add, sinks at 0.8 of R_L's current take it away
+     - I_RL/I_dev spans 6 to 1 over the corners
+   * - Compression bench
+     - -24 dBm up in 3 dB steps
+     - -18 dBm up in 6 dB and then 3 dB steps, stopped at 1.3 dB
+     - CPU time
+   * - Mismatch gate start
+     - zero of the bias-path current by DC
+     - the same, summed over 8 LO phases read from a short run
+     - R_G sees the bootstrapped swing only with r and rg at their running levels
+
 2.1 LO buffers and gate drive
 -----------------------------
 
