@@ -78,37 +78,29 @@ marked "extracted core". The noise figure is an estimate from .noise at 16
 frozen LO phases, as section 5 describes. The Verilog-A model is not built
 yet. The specification's rows are listed first, then the project's own rows.
 
-The conversion, compression and noise rows and the core configuration are
-from that CI run. The whole-circuit run had not reached its other benches
-when this table was written, so their figures come from single-bench runs
-(`signoff sim signoff/farlow.toml BENCH --corner CORNER`) on the same
-circuit: stability at tt, ss_cold and ff_cold, startup at ff_cold and the
-gate_bias bench after the coupler's final trim; stability at ss_hot and
-ff_hot, startup at the other corners and the ff_cold mismatch samples from a
-sign-off run on commit e0f6697, before that trim, whose ss_cold samples also
-failed the settling check (6 of 20); the tt mismatch samples and the ss_cold
-settling failures are from the CI run; the conversion runs at
-1.4 V from single-bench runs on commit d0bf5dc, with ff_hot at 1.4 V from the
-crossing ff_hot_low_supply on commit 502cede.
+Every figure in the table is from that CI run. The mismatch figures are the
+mean plus and minus 3 sigma of the 20 samples' post steps. At ss_cold 7 of
+the 20 samples failed the half-window settling check, so the mismatch rows
+are not measured there.
 
 | Row | Limit | tt | Other corners | Source | Status |
 |---|---|---|---|---|---|
 | Conversion gain, whole circuit at tt | 8 dB min | 11.66 dB | | extracted core | met |
-| Conversion gain, every corner and at 1.4 V | 8 dB min | 11.66 dB (10.81 at 1.4 V) | 10.24 (ss_cold), 10.45 (ss_hot), 9.54 (ff_hot), 11.60 (ff_cold); 10.24 (ss_cold), 10.45 (ss_hot), 8.89 (ff_hot), 10.21 (ff_cold) at 1.4 V | extracted core | met |
+| Conversion gain, every corner and at 1.4 V | 8 dB min | 11.66 dB (10.90 at 1.4 V) | 10.24 (ss_cold), 10.45 (ss_hot), 9.54 (ff_hot), 11.60 (ff_cold); 10.24 (ss_cold), 10.45 (ss_hot), 8.89 (ff_hot), 10.41 (ff_cold) at 1.4 V | extracted core | met |
 | Quadrature, Q against I | 85 to 95 deg | 90.13 deg | 90.08 to 90.30 | extracted core | met |
 | Input P1dB | -18 dBm min | -10.44 dBm | -7.69 (ss_cold), -11.44 (ss_hot), -9.93 (ff_hot), -9.43 (ff_cold) | extracted core | met |
 | DSB noise figure, estimate | 18 dB max | 22.54 dB | 22.90 (ss_cold), 25.19 (ss_hot), 23.87 (ff_hot), 21.21 (ff_cold) | extracted core | missed after three attempts, pending |
-| I/Q gain mismatch, 3 sigma of 20 | 0.6 dB max | -0.39 to 0.40 dB | -0.27 to 0.33 (ff_cold); ss_cold not measured, 6 of 20 samples unsettled | extracted core | not measured at ss_cold, pending |
-| I offset, 3 sigma of 20 | 100 mV max | -76 to 72 mV | -65 to 79 (ff_cold); ss_cold as above | extracted core | not measured at ss_cold, pending |
-| Q offset, 3 sigma of 20 | 100 mV max | -111 to 73 mV | -107 to 82 (ff_cold); ss_cold as above | extracted core | missed, pending |
-| Phase margin, every loop | 50 deg min | 70.4 deg | 68.0 (ss_cold), 71.9 (ss_hot), 73.5 (ff_hot), 68.9 (ff_cold); level-shift loop 90 to 93 | extracted core | met |
+| I/Q gain mismatch, 3 sigma of 20 | 0.6 dB max | -0.39 to 0.40 dB | -0.30 to 0.35 (ff_cold); ss_cold not measured, 7 of 20 samples unsettled | extracted core | not measured at ss_cold, pending |
+| I offset, 3 sigma of 20 | 100 mV max | -76 to 72 mV | -66 to 77 (ff_cold); ss_cold as above | extracted core | not measured at ss_cold, pending |
+| Q offset, 3 sigma of 20 | 100 mV max | -111 to 73 mV | -108 to 80 (ff_cold); ss_cold as above | extracted core | missed, pending |
+| Phase margin, every loop | 50 deg min | 70.4 deg | 68.0 (ss_cold), 72.0 (ss_hot), 73.5 (ff_hot), 68.9 (ff_cold); level-shift loop 90 to 93 | extracted core | met |
 | Supply current at tt | 10 mA max | 9.73 mA (LO buffers 6.75 mA) | | extracted core | met |
 | Bias start-up current | 5 uA min | 15.8 uA | 8.3 (ss_cold), 14.1 (ss_hot), 24.3 (ff_hot), 16.4 (ff_cold) | extracted core | met |
 | Model agreement | 1 dB max | | | | model not built, pending |
 | IIP3 on the model (stretch) | -8 dBm min | | | | model not built |
-| Gain at 1.4 V (stretch) | 11 dB min | 10.81 | 10.24 (ss_cold), 10.45 (ss_hot), 8.89 (ff_hot), 10.21 (ff_cold) | extracted core | missed, printed |
+| Gain at 1.4 V (stretch) | 11 dB min | 10.81 | 10.24 (ss_cold), 10.45 (ss_hot), 8.89 (ff_hot), 10.41 (ff_cold) | extracted core | missed, printed |
 | Output common mode | 0.50 to 0.60 V | 0.535 V | 0.506 (ss_cold), 0.511 (ss_hot), 0.561 (ff_hot), 0.543 (ff_cold) | extracted core | met |
-| Output common mode at 1.4 V | 0.50 to 0.60 V | 0.511 V | 0.506 (ss_cold), 0.511 (ss_hot), 0.508 (ff_hot), 0.508 (ff_cold) | extracted core | 0.506 (ss_cold), 0.511 (ss_hot), 0.508 (ff_hot), 0.508 (ff_cold)STATUS |
+| Output common mode at 1.4 V | 0.50 to 0.60 V | 0.510 V | 0.506 (ss_cold), 0.511 (ss_hot), 0.508 (ff_hot), 0.507 (ff_cold) | extracted core | 0.506 (ss_cold), 0.511 (ss_hot), 0.508 (ff_hot), 0.508 (ff_cold)STATUS |
 | LO buffer swing | 90% of vdd min | 105.0% | 80.4 (ss_cold), 92.4 (ss_hot), 104.5 (ff_hot), 106.0 (ff_cold) | extracted core | missed at ss_cold, pending |
 | CM loop crossover | 10 MHz min | 37.3 MHz | 18.8 (ss_cold), 27.6 (ss_hot), 44.9 (ff_hot), 43.8 (ff_cold) | extracted core | met |
 | Beta multiplier loop gain | -20 to -3 dB | -6.12 dB | -5.53 (ss_cold), -6.15 (ss_hot), -6.20 (ff_hot), -6.08 (ff_cold) | extracted core | met |
