@@ -98,7 +98,7 @@ are not measured there.
 | Bias start-up current | 5 uA min | 15.8 uA | 8.3 (ss_cold), 14.1 (ss_hot), 24.3 (ff_hot), 16.4 (ff_cold) | extracted core | met |
 | Model agreement | 1 dB max | | | | model not built, pending |
 | IIP3 on the model (stretch) | -8 dBm min | | | | model not built |
-| Gain at 1.4 V (stretch) | 11 dB min | 10.81 | 10.24 (ss_cold), 10.45 (ss_hot), 8.89 (ff_hot), 10.41 (ff_cold) | extracted core | missed, printed |
+| Gain at 1.4 V (stretch) | 11 dB min | 10.90 | 10.24 (ss_cold), 10.45 (ss_hot), 8.89 (ff_hot), 10.41 (ff_cold) | extracted core | missed, printed |
 | Output common mode | 0.50 to 0.60 V | 0.535 V | 0.506 (ss_cold), 0.511 (ss_hot), 0.561 (ff_hot), 0.543 (ff_cold) | extracted core | met |
 | Output common mode at 1.4 V | 0.50 to 0.60 V | 0.510 V | 0.506 (ss_cold), 0.511 (ss_hot), 0.508 (ff_hot), 0.507 (ff_cold) | extracted core | 0.506 (ss_cold), 0.511 (ss_hot), 0.508 (ff_hot), 0.508 (ff_cold)STATUS |
 | LO buffer swing | 90% of vdd min | 105.0% | 80.4 (ss_cold), 92.4 (ss_hot), 104.5 (ff_hot), 106.0 (ff_cold) | extracted core | missed at ss_cold, pending |
