@@ -14,9 +14,9 @@ PYTHON_EXE ?= $(PYTHON)
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all setup netlists subckts layout layout-plot test typical check crossings clean
+.PHONY: all setup netlists subckts layout layout-plot model test typical check crossings clean
 
-all: netlists subckts layout
+all: netlists subckts layout model
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -52,6 +52,17 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl
 
 layout-plot: build/layout/mixer_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/mixer_core.gds doc/mixer_core_layout.png
+
+# ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+
+model: build/model/farlow_mixer.osdi
+
+build/model/farlow_mixer.osdi: model/farlow_mixer.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+	@test -s $@ || { echo "$@: OpenVAF wrote no model"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Checks

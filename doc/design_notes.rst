@@ -495,3 +495,54 @@ output and 43 fF on each Q output, because the I tracks are longer. Beside the f
 this is a small difference, and the quadrature reads within 0.4 degrees of
 90 at every corner on the extraction. The imbalance is left in the layout.
 
+
+3 Model and model bench
+=======================
+
+The failures below were met while the Verilog-A model and its bench were
+built. Figures are from runs of the model bench at one corner
+(``signoff sim signoff/farlow.toml model --corner C``) or from its block
+decks rerun by hand in that run's folder.
+
+*R_eff at one held phase.* The first output run held every gate at the
+phase where pair A is furthest apart. It read R_eff as 1.59 kohm at tt, and
+the model's gain came out 1.75 dB under the transistors'. The output node's
+time constant is several LO periods, so the IF sees the devices' conductance
+averaged over the period, not the conductance with one device fully on. The
+output run now holds 8 phases of the period and takes R_eff from the mean
+admittance, 2.04 kohm at tt, and the model's gain came within 0.26 dB.
+
+*Compression with the drains held.* With the drains held at the common mode,
+the quasi-static estimate of the core's 1 dB point was -3.0 dBm at tt, 7 dB
+above the -10.4 dBm of the transistors' compression bench in the CI run on
+b0f2271. A second device run now sweeps the drain with the gate, and the
+estimate lets each drain swing with the IF output through the load of one
+output. It gives -9.7 dBm at tt, so the core's compression comes from the
+output swing taking the on devices out of saturation.
+
+*Script lines read as a title.* ngspice's ``source`` read the first line of
+the sweep's command file as a title, so the compression deck held an empty
+netlist. Each command file the bench writes starts with ``*ng_script``.
+
+*Start-up leakage in the two-tone bins.* With the model's window starting at
+10 ns, the filter's settling from t = 0 left a decaying part in the record,
+which the FFT spreads into every bin. The third-order products then fell by
+only 10 dB for 10 dB less drive. The window starts at 30 ns.
+
+*Simulator error in the product bins.* At a 1 ps step ceiling the two-tone
+record held a floor about 55 dB under the fundamentals at 10 and 40 MHz, and
+the I and Q intercepts differed by 1 dB at -20 dBm a tone. At 0.25 ps the
+floor fell by about 30 dB and the intercepts at -30 dBm and -20 dBm a tone
+agree within 1 dB.
+
+*Planted fault that voided the transistor run.* Swapping the lower plates of
+C_RF and C_LO in gate_coupler took the model's gain to about -4.5 dB at
+ff_hot, but the transistors' conversion record under the fault failed the
+half-window settling check (-0.19 dB), so the bench gave no figure at all.
+Drawing R_B at 1.3 or 3 um in place of 13 um over-biases the devices so far
+that the fit refuses the held transconductance. The planted fault is R_B at
+31 um, two digits swapped, which leaves both runs measurable. At ff_hot it
+takes the fitted gm from 3.77 to 3.05 mS, R_eff from 1.40 to 2.18 kohm and the
+model's common mode to 0.81 V, where the row on the model's common mode
+catches it. The transistors' gain there rose from 9.54 to 10.63 dB, so no
+gain row would.
