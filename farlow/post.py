@@ -107,8 +107,9 @@ def conversion(folder):
     emit("lo_edge_ps", drive.rise_ps(time, plot[GATES[0]], start, WINDOW_S))
 
 
-def compression_bench(folder):
-    plot = raw.read_plot(folder / "compression.raw", "tran")
+def compression_steps(path):
+    """Available power and I and Q gain of every whole step of a compression record, the reference first."""
+    plot = raw.read_plot(path, "tran")
     time = plot.scale
     starts = compression.step_starts(time[-1], COMPRESSION_FIRST, COMPRESSION_STEP, WINDOW_S)
     if len(starts) < 3:
@@ -122,6 +123,11 @@ def compression_bench(folder):
         for name, positive, negative in (("I", "v(bb_ip)", "v(bb_in)"), ("Q", "v(bb_qp)", "v(bb_qn)")):
             tone_if = tone.tone(time, plot[positive] - plot[negative], IF_HZ, start)
             gains[name].append(tone.db(tone_if / rf))
+    return np.array(powers), {name: np.array(values) for name, values in gains.items()}
+
+
+def compression_bench(folder):
+    powers, gains = compression_steps(folder / "compression.raw")
 
     # the first step is the small-signal reference, far below compression
     if powers[0] > powers[1] - 10:

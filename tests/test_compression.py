@@ -76,3 +76,55 @@ def test_record_shorter_than_the_reference_fails():
     with pytest.raises(compression.MeasurementError, match="reference"):
         compression.step_starts(80e-9, 40e-9, 55e-9, 50e-9)
 
+
+
+# ------------------------------------------------------------------------------
+# Steps of a record
+# ------------------------------------------------------------------------------
+
+from farlow import post, raw, tone  # noqa: E402
+
+STEP_POWERS = [-40.0, -18.0, -12.0, -9.0]
+GAINS_I     = [12.0, 11.8, 11.2, 10.5]
+GAINS_Q     = [11.0, 10.9, 10.4, 9.6]
+
+
+def write_raw(path, names, columns):
+    header = ["Title: compression steps case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    header.append("Binary:")
+    path.write_bytes(("\n".join(header) + "\n").encode() + np.column_stack(columns).astype("<f8").tobytes())
+
+
+@pytest.fixture
+def stepped_record(tmp_path):
+    """RF stepped through known powers, with known and unequal I and Q gains, a step each stride."""
+    end = post.COMPRESSION_FIRST + (len(STEP_POWERS) - 1) * post.COMPRESSION_STEP + tone.WINDOW_S
+    time = np.arange(0, end + 1e-12, 1e-12)
+    # each step starts in the middle of the 5 ns gap after the window before
+    step = np.clip(np.floor((time - post.COMPRESSION_FIRST + 2.5e-9) / post.COMPRESSION_STEP), 0,
+                   len(STEP_POWERS) - 1).astype(int)
+    rf_amplitude = compression.emf_amplitude(np.array(STEP_POWERS))[step] / 2
+    columns = [time, rf_amplitude * np.cos(2 * np.pi * tone.RF_HZ * time),
+               2 * rf_amplitude * np.cos(2 * np.pi * tone.RF_HZ * time)]
+    for gains in (GAINS_I, GAINS_Q):
+        baseband = 10 ** (np.array(gains) / 20)[step] * rf_amplitude * np.cos(2 * np.pi * tone.IF_HZ * time)
+        columns += [0.55 + baseband / 2, 0.55 - baseband / 2]
+    path = tmp_path / "compression.raw"
+    write_raw(path, ["time", "v(rf)", "v(emf)", "v(bb_ip)", "v(bb_in)", "v(bb_qp)", "v(bb_qn)"], columns)
+    return path
+
+
+def test_steps_give_known_powers_and_gains(stepped_record):
+    powers, gains = post.compression_steps(stepped_record)
+    assert powers == pytest.approx(STEP_POWERS, abs=0.01)
+    assert gains["I"] == pytest.approx(GAINS_I, abs=0.01)
+    assert gains["Q"] == pytest.approx(GAINS_Q, abs=0.01)
+
+
+def test_truncated_step_record_fails(stepped_record):
+    blob = stepped_record.read_bytes()
+    stepped_record.write_bytes(blob[: len(blob) * 3 // 4])
+    with pytest.raises(raw.RawFileError, match="truncated"):
+        post.compression_steps(stepped_record)
