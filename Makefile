@@ -14,7 +14,7 @@ PYTHON_EXE ?= $(PYTHON)
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all setup netlists subckts layout layout-plot test typical check crossings clean
+.PHONY: all setup netlists subckts layout layout-plot test typical check crossings datasheet clean
 
 all: netlists subckts layout
 
@@ -89,6 +89,16 @@ crossings: setup all
 	  grep -E '^(row|$$bench )' $$log >> build/crossings/summary.txt; \
 	done; done
 	@cat build/crossings/summary.txt
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Tables, plots and the README's results table from a whole sign-off run, which
+# must hold farlow/ and core/ as signoff run leaves them.
+RUN_FOLDER ?= build/signoff
+
+datasheet: setup
+	$(PYTHON) doc/datasheet.py $(RUN_FOLDER)
 
 clean:
 	rm -rf build

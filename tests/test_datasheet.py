@@ -1,0 +1,181 @@
+# ==============================================================================
+# test_datasheet.py  data handling of the datasheet generator
+# ==============================================================================
+
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+CASE = Path(__file__).parent / "cases" / "datasheet"
+
+loader = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(loader)
+loader.loader.exec_module(datasheet)
+
+
+@pytest.fixture(scope="module")
+def rows():
+    found, _ = datasheet.gather(CASE, datasheet.read_pending(CASE / "pending"))
+    return {(row.configuration, row.name): row for row in found}
+
+
+@pytest.fixture
+def case_copy(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    return tmp_path / "run"
+
+
+# ------------------------------------------------------------------------------
+# Worst of I and Q
+# ------------------------------------------------------------------------------
+
+def test_lower_gain_is_worst_in_both_orders(rows):
+    gain = rows["farlow", "conversion_gain"]
+    assert gain.figure("tt") == 10.9
+    assert gain.figure("ss_cold") == 9.2
+
+
+def test_nearer_limit_is_worst_for_a_window(rows):
+    quadrature = rows["farlow", "quadrature"]
+    assert quadrature.figure("tt") == 94
+    assert quadrature.figure("ss_cold") == 95.5
+    assert quadrature.missed() == ["ss_cold"]
+
+
+@pytest.mark.parametrize("values", [[17.0, 19.0], [19.0, 17.0]])
+def test_higher_value_is_worst_under_a_max(values):
+    row = datasheet.Row("farlow", {"name": "noise", "max": 18}, ["tt"], {"tt": values})
+    assert row.figure("tt") == 19.0
+    assert row.status() == "missed"
+
+
+def test_low_supply_line_is_its_own(rows):
+    low_supply = rows["farlow", "gain_low_supply"]
+    assert low_supply.variants() == ["vdd=1.4"]
+    assert low_supply.figure("tt vdd=1.4") == 10.2
+    assert low_supply.figure("tt") is None
+
+
+def test_sampled_row_judges_the_nearer_3_sigma_end(rows):
+    offset = rows["farlow", "offset_q"]
+    assert offset.figure("tt") == -111
+    assert datasheet.place_text(offset, "tt") == "-111 to 73"
+    assert offset.missed() == ["tt"]
+
+
+# ------------------------------------------------------------------------------
+# Status and sources
+# ------------------------------------------------------------------------------
+
+def test_status_names_missed_and_absent_corners(rows):
+    assert rows["farlow", "noise_figure"].status() == "missed at tt, not measured at ss_hot, ff_hot, ff_cold"
+    assert rows["farlow", "conversion_gain"].status() == "not measured at ss_hot, ff_hot, ff_cold"
+    assert rows["farlow", "supply_current"].status() == "not measured"
+
+
+def test_pending_reason_is_picked_up(rows):
+    noise = rows["farlow", "noise_figure"]
+    assert noise.pending == "estimate of 22.5 dB at tt against 18 dB"
+    assert datasheet.status_text(noise).endswith("pending: estimate of 22.5 dB at tt against 18 dB")
+    assert rows["farlow", "offset_i"].pending == "Q samples share a mean of about -20 mV"
+    assert rows["farlow", "iip3_model"].pending == "the model is not built yet"
+    assert rows["farlow", "conversion_gain"].pending is None
+    assert rows["core", "extracted_gain"].pending is None
+
+
+def test_other_open_items_are_listed(rows):
+    text = datasheet.unmet(list(rows.values()), datasheet.read_pending(CASE / "pending"), "case", "0000000")
+    assert "``ci_time``" in text
+    assert "``noise_figure``" in text and "22.5 dB at tt" in text
+
+
+def test_readme_line_gives_typical_and_other_corners(rows):
+    block = datasheet.results(list(rows.values()), "case", "0000000", {"farlow": None, "core": None})
+    assert "| `conversion_gain` | min 8 dB | 10.9 | 9.2 | extracted core | not measured at ss_hot" in block
+    assert "| `gain_low_supply` at vdd=1.4 | min 11 dB | 10.2 |" in block
+    assert block.startswith(datasheet.RESULTS_START) and block.endswith(datasheet.RESULTS_END)
+
+
+def test_sources(rows):
+    assert rows["farlow", "conversion_gain"].source == "extracted core"
+    assert rows["core", "extracted_gain"].source == "extracted core"
+    assert rows["farlow", "model_agreement"].source == "model"
+    assert rows["farlow", "supply_current"].source == ""
+
+
+def test_pending_line_without_reason_fails(tmp_path):
+    (tmp_path / "pending").write_text("farlow:spec:noise_figure\n")
+    with pytest.raises(datasheet.DatasheetError, match="no reason"):
+        datasheet.read_pending(tmp_path / "pending")
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+def test_missing_values_fail(case_copy):
+    (case_copy / "core" / "spec" / "values.csv").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="no values.csv"):
+        datasheet.gather(case_copy, {})
+
+
+@pytest.mark.parametrize("line, message", [
+    ("conversion_gain,tt,eleven,dB,schematic", "not a number"),
+    ("conversion_gain,tt,11.2,dB", "4 fields"),
+    ("conversion_gain,tt,nan,dB,schematic", "not finite"),
+    ("conversion_gain,,11.2,dB,schematic", "empty"),
+])
+def test_garbled_line_fails(case_copy, line, message):
+    values = case_copy / "farlow" / "spec" / "values.csv"
+    values.write_text(values.read_text() + line + "\n")
+    with pytest.raises(datasheet.DatasheetError, match=f"values.csv:16: .*{message}"):
+        datasheet.gather(case_copy, {})
+
+
+def test_wrong_header_fails(case_copy):
+    values = case_copy / "farlow" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("row,where,value", "row,value,where", 1))
+    with pytest.raises(datasheet.DatasheetError, match="header"):
+        datasheet.gather(case_copy, {})
+
+
+def test_unknown_row_fails(case_copy):
+    values = case_copy / "farlow" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "made_up_row,tt,1,dB,schematic\n")
+    with pytest.raises(datasheet.DatasheetError, match="made_up_row"):
+        datasheet.gather(case_copy, {})
+
+
+def test_values_without_a_deck_fail(case_copy):
+    shutil.rmtree(case_copy / "farlow" / "spec" / "noise")
+    with pytest.raises(datasheet.DatasheetError, match="no run.sp"):
+        datasheet.gather(case_copy, {})
+
+
+def test_model_curve_keeps_i_and_q_apart():
+    powers, gains = datasheet.read_model_curve(CASE / "compression_model.csv")
+    assert list(powers) == [-40, -20, -10]
+    assert list(gains["I"]) == [11.6, 11.4, 10.6]
+    assert list(gains["Q"]) == [11.7, 11.5, 10.7]
+
+
+def test_missing_model_curve_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="--no-model"):
+        datasheet.read_model_curve(tmp_path / "compression_model.csv")
+
+
+def test_garbled_model_curve_fails(tmp_path):
+    curve = tmp_path / "compression_model.csv"
+    curve.write_text((CASE / "compression_model.csv").read_text() + "-5,10.1\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_model_curve(curve)
+
+
+def test_readme_without_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# farlow-mixer\n")
+    with pytest.raises(datasheet.DatasheetError, match="markers"):
+        datasheet.rewrite_readme(readme, "table")
