@@ -1,0 +1,286 @@
+.. ==============================================================================
+.. datasheet.rst  datasheet of the farlow-mixer IP
+.. ==============================================================================
+
+=======================
+farlow-mixer datasheet
+=======================
+
+1 Description
+=============
+
+Farlow-mixer is a 2.44 GHz I/Q direct-conversion downconversion mixer for the
+receiver of a wireless microcontroller, in SKY130 (nfet_01v8, pfet_01v8,
+res_high_po and cap_mim_m3_1). It takes the single-ended LNA output and four LO
+phases at 2.42 GHz, and drives differential I and Q baseband at a 0.55 V common
+mode into the baseband filter.
+
+Each channel is a single-layer mixer. Four source-grounded nfet_01v8 devices
+form two drain-coupled pairs, and every device both transconducts and
+commutates, so exactly one transistor stands between each load and ground. The
+gates of pair A carry RF plus LO and RF plus the LO complement, summed through
+MIM capacitors. The gates of pair B carry the LO alone in the opposite sense.
+The LO feedthrough, the RF feedthrough and the RF square cancel at the output,
+and only the RF-LO product remains.
+
+The gate bias vb_mix comes from a beta multiplier whose resistor is
+res_high_po like the loads, through a replica of one mixer unit held at the
+gate's LO-high level, so gm·R_L tracks over process, supply and temperature.
+Each gate is biased through R_G, an nfet in weak inversion whose far end and
+gate follow the LO. A PMOS-input five-transistor OTA in each channel holds the
+baseband common mode at vref_cm through PMOS bleeders and NMOS sinks. The
+signal flow is shown below.
+
+.. code-block:: text
+
+    rf ───────────────────────────────┬──────────────────────────┐
+    lo_0, lo_180  ─► lo_buffer x2 ─► gate_coupler x4 (I) ─► gia1 gia2 gib1 gib2 ─┐
+    lo_90, lo_270 ─► lo_buffer x2 ─► gate_coupler x4 (Q) ─► gqa1 gqa2 gqb1 gqb2 ─┤
+                                            ▲ vb_mix                            ▼
+    en ─► bias_gen ── vb_mix, vbp      mixer_core (I and Q quads, R_L) ─► bb_ip bb_in bb_qp bb_qn
+                            └─ vbp ─► cm_loop I, cm_loop Q ◄── sense ──┘   ▲ bleeder current
+    vref_cm ───────────────────────────────┘
+
+The design has no clocked logic. The en pin is decoded by transistor switches
+in bias_gen, lo_buffer and cm_loop, so no logic bench, reset test or OpenROAD
+flow applies.
+
+2 Pins
+======
+
+The pins of farlow_mixer are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - supply and ground
+   * - en
+     - input
+     - enable, active high; low powers every block down
+   * - rf
+     - input
+     - RF from the LNA output, single-ended, AC-coupled inside
+   * - lo_0, lo_90, lo_180, lo_270
+     - input
+     - LO phases, CMOS levels, each a quarter period after the one before
+   * - vref_cm
+     - input
+     - baseband common-mode reference
+   * - bb_ip, bb_in, bb_qp, bb_qn
+     - output
+     - differential I and Q baseband
+
+3 Operating conditions
+======================
+
+The operating conditions are listed in the following table. The source and
+load are those of every testbench: the LNA model at rf and the baseband filter
+model at each output pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 30
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Condition
+   * - Supply voltage, vdd
+     - 1.4
+     - 1.8
+     - 1.98
+     - V
+     -
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - C
+     -
+   * - RF frequency
+     -
+     - 2.44
+     -
+     - GHz
+     -
+   * - LO frequency
+     -
+     - 2.42
+     -
+     - GHz
+     - four phases from 0 V to vdd
+   * - Baseband frequency
+     -
+     - 20
+     -
+     - MHz
+     -
+   * - vref_cm
+     -
+     - 0.55
+     -
+     - V
+     -
+   * - Source resistance at rf
+     -
+     - 50
+     -
+     - ohm
+     - with 100 fF of pad and wire to vss
+   * - Load resistance, each output
+     -
+     - 40
+     -
+     - kohm
+     - to 0.55 V, with 0.5 pF to vss
+
+Input power is the available power of the 50 ohm source. Gain is the
+differential baseband amplitude over the RF amplitude at the rf pin.
+
+4 Electrical characteristics
+============================
+
+The tables of this section are generated from a sign-off run, which is named at
+their head. In every bench of the whole circuit the mixer core is simulated
+from its extracted layout and the other blocks from their schematics with
+estimated wire loads (source "extracted core"). The gate bias bench simulates
+one gate coupler and its partner from their schematics (source "schematic"),
+and the model rows come from the Verilog-A model (source "model").
+
+.. include:: characteristics.rst
+
+The conversion gain of I and Q at each corner is shown in the following
+figure, at the corner's own supply and at 1.4 V.
+
+.. figure:: plots/gain_corners.png
+
+   Conversion gain at 2.44 GHz RF and 20 MHz IF against the corner.
+
+The gain against input power at the typical corner is shown in the following
+figure, from the compression bench's record beside the model's curve.
+
+.. figure:: plots/compression.png
+
+   Conversion gain against available input power at tt.
+
+5 Noise estimate
+================
+
+ngspice has no periodic noise analysis, and its devices make no noise in a
+transient. The double-sideband noise figure is therefore an estimate from
+.noise with the LO frozen, and it is stated as such wherever it is given.
+
+The noise bench first runs its own transient with the LO running. It takes the
+gate, bootstrap and output levels at 16 phases of the last LO period, holds the
+circuit at each set of levels through 10 H chokes, which add no noise, and runs
+.noise at 20 MHz in each phase. Parts that are white at the IF (channel
+thermal noise, R_L and the bleeders) pass the periodically switched circuit as
+the mean of their output density over the phases. Parts that are slow against
+the LO (the flicker noise of each device, and R_G's noise behind the gate
+capacitance) pass as the square of the mean of their amplitude. The source
+noise is referred to the output through the conversion gain from the source
+EMF of the same transient, once for each sideband.
+
+The bench also prints the plain mean of the two LO states (nf_two_state_db).
+That form counts the flicker of a switched device at half its density rather
+than a quarter, and it leaves out the transitions, so it reads higher. The
+share of each group of sources in the output noise at each corner is shown in
+the following figure.
+
+.. figure:: plots/noise_shares.png
+
+   Output noise at 20 MHz by group of sources, with the noise figure estimate
+   of each corner.
+
+The noise figure row is not met. The reasons, and the attempts made on it, are
+given in section 11 and in the design record "Noise figure attempts".
+
+6 Settling after en and power-down
+==================================
+
+The startup bench ramps vdd from 0 V with en following it and the LO held. It
+then takes en low from settled gates and raises it again with the gates at vss
+and the LO running at a twentieth of its rate. That rate keeps the gate
+reactance far below the start-up tie, so the settling is that of the full-rate
+LO, and the run stays short.
+
+After every rising en the beta multiplier starts through its start-up branch,
+and a 200 kohm tie holds every mixer gate at vb_mix for the first
+microseconds. The gates then settle through R_G to their running levels. With
+en low every block is powered down and every gate is pulled to vss, and the
+bench powers the baseband filter model down too.
+
+The bias current after the ramp and after the second rising en
+(bias_startup), the time after a rising en by which every gate mean stays
+within 10 mV of its running level (gate_settling) and the supply current with
+en low (power_down_current) are given at every corner in the table of
+section 4.
+
+7 Error budget
+==============
+
+The split of gain, noise and offset across the blocks is given in the
+following table.
+
+.. include:: error_budget.rst
+
+8 Model
+=======
+
+A Verilog-A model, compiled with OpenVAF, gives each channel a tanh
+commutating transconductance into the output load, an output compression and
+an output offset. Its parameters are fitted from block simulations at the same
+corner, and its agreement with the transistors on conversion gain is the row
+model_agreement of section 4. Full linearity (IIP3, compression sweeps) runs
+on the model.
+
+.. include:: model.rst
+
+9 Layout
+========
+
+The I and Q mixer quads and their load resistors are drawn as one
+common-centroid core by a Magic Tcl script from the kit's device generators.
+Each mixer device is four units of two fingers of W=4 L=0.25, placed in four
+rows of eight units between end dummies, so every device of I and Q shares the
+array centre. Rows 1 and 3 are turned so that each pair faces one gate
+channel. The four R_L are interleaved res_high_po segments of W=5.73 with end
+dummies, and a guard ring surrounds the core.
+
+The output tracks are mirrored about a vss track, bb_ip against bb_in and
+bb_qp against bb_qn, and vss shields lie between the I and Q outputs. The vss
+track over each row centre is drawn narrower than the others to hold the
+metal2 spacing at the 0.6 um track pitch.
+
+The drawn core is shown in the following figure. Its DRC, LVS and extraction
+results and its area (mixer_core.area_um2) are given in the check and figure
+tables of section 4.
+
+.. figure:: mixer_core_layout.png
+
+   The drawn I/Q mixer core, drawn layers only.
+
+10 Comparison
+=============
+
+The technique follows section 2 of "A single-layer direct-conversion frequency
+mixer for low-voltage, low-power multiband RF-SoC". In that mixer the RF
+drives one device of each drain-coupled pair and the LO the other, while here
+the RF and LO are summed on the gates of pair A and pair B carries the LO
+alone, so the LO feedthrough also cancels. The paper describes one channel in
+0.18 um CMOS for the 3 to 5 GHz UWB bands, measured on a board.
+
+.. include:: comparison.rst
+
+11 Unmet rows and open items
+============================
+
+.. include:: unmet.rst
