@@ -110,6 +110,7 @@ RUN_FOLDER ?= build/signoff
 
 datasheet: setup
 	$(PYTHON) doc/datasheet.py $(RUN_FOLDER)
+	$(PYTHON) doc/budget.py $(RUN_FOLDER)/farlow
 
 clean:
 	rm -rf build

@@ -227,20 +227,17 @@ section 4.
 7 Error budget
 ==============
 
-The split of gain, noise and offset across the blocks is given in the
-following table.
+The split of gain, noise and offset across the blocks at each corner is given
+below, each part with the run that gives it.
 
 .. include:: error_budget.rst
 
 8 Model
 =======
 
-A Verilog-A model, compiled with OpenVAF, gives each channel a tanh
-commutating transconductance into the output load, an output compression and
-an output offset. Its parameters are fitted from block simulations at the same
-corner, and its agreement with the transistors on conversion gain is the row
-model_agreement of section 4. Full linearity (IIP3, compression sweeps) runs
-on the model.
+Its agreement with the transistors on conversion gain is the row
+model_agreement of section 4, and the linearity records (input IP3 and the
+compression curve) run on the model.
 
 .. include:: model.rst
 

@@ -545,4 +545,8 @@ that the fit refuses the held transconductance. The planted fault is R_B at
 takes the fitted gm from 3.77 to 3.05 mS, R_eff from 1.40 to 2.18 kohm and the
 model's common mode to 0.81 V, where the row on the model's common mode
 catches it. The transistors' gain there rose from 9.54 to 10.63 dB, so no
-gain row would.
+gain row would at that corner. At ss_cold the same fault left the
+transistors' record unsettled (-0.16 dB between the half windows) while the
+model's gain fell to 5.8 dB, so the fault is aimed at model_fit, the fit and
+the model's own run without the transistors, where the common mode is
+measured at every corner (0.81 V at ff_hot, 0.55 to 0.57 V elsewhere).

@@ -303,7 +303,10 @@ def two_tone(folder):
 # Bench
 # ------------------------------------------------------------------------------
 
-def main():
+def main(arguments):
+    """The whole bench, or with 'fit' the fit and the model's own conversion run alone."""
+    if arguments not in ([], ["fit"]):
+        raise MeasurementError(f"unknown arguments {' '.join(arguments)}; the bench takes none or 'fit'")
     folder, vdd, header, netlist = environment()
     if header.parent != folder:
         shutil.copy(header, folder / "header.spice")
@@ -341,11 +344,16 @@ def main():
                                          * parts["filter_load"]))
     emit("core_p1db_dbm", core_p1db)
 
+    ngspice(folder, "model_conversion.sp", ["model_conversion.raw"])
+    model = gains(raw.read_plot(folder / "model_conversion.raw", "tran"), MODEL_START)
+    if arguments == ["fit"]:
+        for index in (0, 1):
+            emit("gain_db", model[index])
+        return
+
     transistor_deck(folder)
     ngspice(folder, "transistors.sp", ["conversion.raw"])
     transistors = gains(raw.read_plot(folder / "conversion.raw", "tran"), CONVERSION_START)
-    ngspice(folder, "model_conversion.sp", ["model_conversion.raw"])
-    model = gains(raw.read_plot(folder / "model_conversion.raw", "tran"), MODEL_START)
 
     for index in (0, 1):
         emit("transistor_gain_db", transistors[index])
@@ -363,7 +371,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (MeasurementError, raw.RawFileError) as failure:
         print(f"model bench: {failure}", file=sys.stderr)
         sys.exit(1)

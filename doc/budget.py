@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# budget.py  error budget of gain, noise and offset from a sign-off run
+# ==============================================================================
+
+import argparse
+import csv
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+GAIN_LIMIT_DB   = 8.0
+NOISE_LIMIT_DB  = 18.0
+OFFSET_LIMIT_MV = 100.0
+NOISE_GROUPS    = ("mixer_flicker", "mixer_thermal", "bleeders", "rl", "rg")
+
+# The budgets of the architecture, against which each part is set
+OFFSET_BUDGET_MV = (("mixer devices", 65), ("bleeders", 40), ("gate means, four gates at 3 mV", 32),
+                    ("R_L", 10))
+
+
+class BudgetError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def printed(path):
+    """Every 'name = number' line of a run log, each name with all its values in order."""
+    if not path.is_file():
+        raise BudgetError(f"{path}: no such file")
+    found = {}
+    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)", path.read_text(errors="replace")):
+        try:
+            found.setdefault(name.lower(), []).append(float(number))
+        except ValueError:
+            raise BudgetError(f"{path}: '{name} = {number}' is not a number") from None
+    return found
+
+
+def need(values, name, path):
+    if name not in values:
+        raise BudgetError(f"{path}: no line '{name} = number'")
+    return float(np.mean(values[name]))
+
+
+def corners():
+    limits = tomllib.loads((ROOT / "signoff" / "farlow.limits.toml").read_text())
+    return [corner["name"] for corner in limits["corner"]]
+
+
+def rows(run):
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise BudgetError(f"{path}: no such file")
+    with open(path, newline="") as source:
+        table = list(csv.DictReader(source))
+    for line in table:
+        if set(line) != {"row", "where", "value", "unit", "netlist"} or None in line.values():
+            raise BudgetError(f"{path}: a line does not have the five columns")
+        try:
+            float(line["value"])
+        except ValueError:
+            raise BudgetError(f"{path}: '{line['value']}' is not a number") from None
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def table(header, body, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header] + body:
+        lines.append("   * - " + str(row[0]))
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return lines + [""]
+
+
+def gain_part(run, corner):
+    path = run / "spec" / "model" / corner / "command.log"
+    values = printed(path)
+    share = need(values, "gate_share", path)
+    device = need(values, "device_gm_ms", path) * 1e-3
+    r_eff = need(values, "r_eff_kohm", path) * 1e3
+    commutation = need(values, "commutation", path)
+    load_db = need(values, "filter_load_db", path)
+    model = need(values, "gain_db", path)
+    transistors = min(values.get("transistor_gain_db", [np.nan]))
+    return {
+        "share_db": 20 * np.log10(share), "device_db": 20 * np.log10(device * r_eff),
+        "device_gm_ms": device * 1e3, "r_eff_kohm": r_eff * 1e-3,
+        "commutation_db": 20 * np.log10(commutation / 2), "load_db": load_db,
+        "sum_db": 20 * np.log10(share) + 20 * np.log10(device * r_eff) + 20 * np.log10(commutation / 2) + load_db,
+        "model_db": model, "transistors_db": transistors,
+    }
+
+
+def noise_part(run, corner):
+    path = run / "spec" / "noise" / corner / "post.log"
+    values = printed(path)
+    shares = {group: need(values, f"share_{group}_pct", path) for group in NOISE_GROUPS}
+    return need(values, "nf_dsb_db", path), shares
+
+
+def offset_rows(table_rows):
+    found = {}
+    for line in table_rows:
+        if line["row"] in ("offset_i", "offset_q"):
+            corner = line["where"].split(",")[0]
+            found.setdefault((line["row"], corner), []).append(float(line["value"]))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
+
+def write(run, out, commit):
+    names = corners()
+    gains = {corner: gain_part(run, corner) for corner in names}
+    noises = {corner: noise_part(run, corner) for corner in names}
+    offsets = offset_rows(rows(run))
+    binding_gain = min(names, key=lambda corner: gains[corner]["model_db"])
+    binding_noise = max(names, key=lambda corner: noises[corner][0])
+
+    text = [".. ==============================================================================",
+            ".. error_budget.rst  generated by doc/budget.py, do not edit",
+            ".. ==============================================================================",
+            "",
+            f"The budget below is generated by doc/budget.py from the sign-off run in {run}"
+            f" on commit {commit}. Every figure is from that run. The mixer core is its extraction"
+            " and the other blocks are their schematics with estimated wire loads.",
+            "",
+            "Gain",
+            "~~~~",
+            "",
+            "The gain splits into the gate's rf share a, the mixer device's gm at the held phase"
+            " times R_eff, the commutation factor over two, and the load of the filter input, which"
+            " is R_eff beside 40 kohm and 0.5 pF at 20 MHz. Each part comes from the model bench's"
+            " block runs at the corner, and their sum is the model's gain. The transistors' gain of"
+            " the same bench is given beside it. The parts are listed in the following table, in dB"
+            " unless stated.",
+            ""]
+    body = []
+    for corner in names:
+        part = gains[corner]
+        body.append([corner, f"{part['share_db']:.2f}", f"{part['device_gm_ms']:.2f}", f"{part['r_eff_kohm']:.3f}",
+                     f"{part['device_db']:.2f}", f"{part['commutation_db']:.2f}", f"{part['load_db']:.2f}",
+                     f"{part['sum_db']:.2f}", f"{part['model_db']:.2f}", f"{part['transistors_db']:.2f}",
+                     f"{part['transistors_db'] - GAIN_LIMIT_DB:.2f}"])
+    text += table(["Corner", "a", "gm (mS)", "R_eff (kohm)", "gm R_eff", "commutation / 2", "filter load",
+                   "sum", "model", "transistors", "margin to 8 dB"], body)
+    text += [f"The binding corner is {binding_gain}, against an architecture budget of 9.5 dB or more"
+             " at every corner and 12.5 dB at tt.", ""]
+
+    text += ["Noise",
+             "~~~~~",
+             "",
+             "The noise estimate splits by group as the noise bench's post step prints it: the mixer"
+             " devices' flicker and channel noise, the bleeders, R_L and R_G. The shares are of the"
+             " output noise density at 20 MHz and are listed in the following table, with the"
+             " estimate itself.",
+             ""]
+    body = []
+    for corner in names:
+        figure, shares = noises[corner]
+        body.append([corner] + [f"{shares[group]:.1f}" for group in NOISE_GROUPS] + [f"{figure:.2f}"])
+    text += table(["Corner", "device flicker (%)", "device thermal (%)", "bleeders (%)", "R_L (%)", "R_G (%)",
+                   "NF estimate (dB)"], body)
+    over = [corner for corner in names if noises[corner][0] > NOISE_LIMIT_DB]
+    where = "every corner" if len(over) == len(names) else ", ".join(over) or "no corner"
+    text += [f"The binding corner is {binding_noise}. The estimate is over the specification's"
+             f" {NOISE_LIMIT_DB:.0f} dB at {where}, and an unmet row stands in section 11.", ""]
+
+    text += ["Offset",
+             "~~~~~~",
+             "",
+             "The offset rows are the mean and 3 sigma of 20 fixed-seed mismatch samples of the whole"
+             " circuit. Their totals are listed in the following table.",
+             ""]
+    body = []
+    for (row, corner), values in sorted(offsets.items()):
+        body.append([row, corner, f"{min(values):.1f} to {max(values):.1f}", f"{OFFSET_LIMIT_MV:.0f}"])
+    if not body:
+        raise BudgetError("the run holds no offset figure")
+    text += table(["Row", "Corner", "mean -+ 3 sigma (mV)", "limit (mV)"], body)
+    text += ["The architecture budgets the 3-sigma offset at 85 mV, as the root sum of the parts in the"
+             " following table. The split of the measured offset into these parts needs a mismatch"
+             " sensitivity run of each part, which is not built, so only the totals above are measured"
+             " and the split stands open in signoff/pending.", ""]
+    text += table(["Part", "budget, 3 sigma (mV)"], [[name, f"{value}"] for name, value in OFFSET_BUDGET_MV])
+    systematic = max(abs(value) for corner in names
+                     for value in printed(run / "spec" / "model" / corner / "command.log").get("offset_mv", [np.nan]))
+    if not np.isfinite(systematic):
+        raise BudgetError("a model bench log holds no offset_mv line")
+    text += ["The systematic offset of the nominal circuit, from the model bench's LO-only drive run,"
+             f" is within {systematic:.2f} mV at every corner, so the offset is mismatch.", ""]
+    out.write_text("\n".join(text))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="error budget from a sign-off run")
+    parser.add_argument("run", nargs="?", default="build/signoff/farlow", type=Path)
+    parser.add_argument("--out", default=ROOT / "doc" / "error_budget.rst", type=Path)
+    arguments = parser.parse_args()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    try:
+        write(arguments.run, arguments.out, commit)
+    except BudgetError as failure:
+        print(f"budget: {failure}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -148,15 +148,16 @@ set-up on a fresh machine with the tools of this workplace.
 | Command | What it does |
 |---|---|
 | `make typical` | installs the Python packages, netlists the cells, draws the core and runs the whole circuit at typical, printing its figures |
-| `bash .ci/run` | the whole check that CI runs: packages, netlists, layout, `make test`, then `signoff run` on every configuration in signoff/ |
+| `bash .ci/run` | the whole check that CI runs: packages, netlists, layout, the model, `make test`, then `signoff run` on every configuration in signoff/ |
+| `make model` | compiles model/farlow_mixer.va with OpenVAF into build/model/farlow_mixer.osdi |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (results in doc/crossings.rst) |
 | `make layout-plot` | regenerates doc/mixer_core_layout.png from the drawn core |
-| `make datasheet` | writes the datasheet's tables and plots and the results table above from the sign-off run in build/signoff (`RUN_FOLDER=` another folder) |
+| `make datasheet` | writes the datasheet's tables, plots and error budget and the results table above from the sign-off run in build/signoff (`RUN_FOLDER=` another folder) |
 
 `make test` runs the measurement tests alone. The design has no clocked
 logic, so no logic bench, reset test or OpenROAD flow applies.
 
-The project needs `signoff`, the sign-off command of this workplace, which runs
+The project needs OpenVAF for the model and `signoff`, the sign-off command of this workplace, which runs
 the benches at every corner and holds each figure to the specification. Only
 its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every miss
 is on the pending list, signoff/pending, which CI prints.
@@ -189,6 +190,8 @@ The benches are listed in the following table.
 | stability | a transient for the gate levels, then .ac with the gates frozen and each loop broken by voltage and current injection | pm_deg, ugb_mhz (CM loops), shift_ugb_mhz, beta_loop_gain_db |
 | startup | supply ramp, gate settling from vss after en, en low from settled gates, en high again, LO at a twentieth of its rate | bias_ua, gate_settle_us, power_down_ua |
 | gate_bias | one coupler and its partner with the LO running, the gate mean stepped about vb_mix | gate_shift_mv, rg_mohm |
+| model | a command (model/bench.py): block runs that fit the Verilog-A model, then bench/conversion.sp on the transistors and the same tone on the model, a compression sweep and a two-tone test on the model | gain_error_db, gain_db, p1db_dbm, iip3_dbm and the fitted parameters |
+| model_fit | the same fit and the model's own conversion run, without the transistors' run | output_cm_v, gain_db and the fitted parameters |
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in a transient. The noise bench takes the
@@ -222,4 +225,5 @@ prints its peak loop gain in place of a margin.
 | tests/ | pytest of the measurement code, its cases in tests/cases and the planted faults in tests/faults |
 | signoff/ | the two configurations, their locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs |
-| doc/ | the datasheet with its generator (doc/datasheet.py) and plots, design review, design notes, noise attempts, crossings and the layout |
+| model/ | the Verilog-A model, its fit (model/fit.py), the model bench (model/bench.py) and the bench's block decks |
+| doc/ | the datasheet with its generators (doc/datasheet.py, doc/budget.py) and plots, design review, design notes, noise attempts, crossings and the layout |
