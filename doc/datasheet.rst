@@ -235,7 +235,7 @@ below, each part with the run that gives it.
 8 Model
 =======
 
-Its agreement with the transistors on conversion gain is the row
+The model's agreement with the transistors on conversion gain is the row
 model_agreement of section 4, and the linearity records (input IP3 and the
 compression curve) run on the model.
 
