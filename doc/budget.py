@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import csv
 import re
 import subprocess
 import sys
@@ -57,22 +56,6 @@ def corners():
     return [corner["name"] for corner in limits["corner"]]
 
 
-def rows(run):
-    path = run / "spec" / "values.csv"
-    if not path.is_file():
-        raise BudgetError(f"{path}: no such file")
-    with open(path, newline="") as source:
-        table = list(csv.DictReader(source))
-    for line in table:
-        if set(line) != {"row", "where", "value", "unit", "netlist"} or None in line.values():
-            raise BudgetError(f"{path}: a line does not have the five columns")
-        try:
-            float(line["value"])
-        except ValueError:
-            raise BudgetError(f"{path}: '{line['value']}' is not a number") from None
-    return table
-
-
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
@@ -114,13 +97,36 @@ def noise_part(run, corner):
     return need(values, "nf_dsb_db", path), shares
 
 
-def offset_rows(table_rows):
+def offset_totals(run):
+    """Mean -+ 3 sigma of each offset at each mismatch corner, from the samples whose post step finished.
+
+    A sample whose post step refused its record (an 'error' line) gives signoff no figure, so it
+    is left out here too, and the count of samples used is kept.
+    """
     found = {}
-    for line in table_rows:
-        if line["row"] in ("offset_i", "offset_q"):
-            corner = line["where"].split(",")[0]
-            found.setdefault((line["row"], corner), []).append(float(line["value"]))
-    return found
+    for folder in sorted((run / "spec" / "mismatch").glob("*_sample_*")):
+        corner = folder.name.split("_sample_")[0]
+        log = folder / "post.log"
+        if not log.is_file():
+            raise BudgetError(f"{log}: no such file")
+        if re.search(r"(?mi)^\s*error", log.read_text(errors="replace")):
+            found.setdefault(corner, {}).setdefault("refused", 0)
+            found[corner]["refused"] += 1
+            continue
+        values = printed(log)
+        for name in ("offset_i_mv", "offset_q_mv"):
+            found.setdefault(corner, {}).setdefault(name, []).append(need(values, name, log))
+    totals = []
+    for corner, parts in sorted(found.items()):
+        for name in ("offset_i_mv", "offset_q_mv"):
+            values = np.array(parts.get(name, []))
+            if values.size < 2:
+                totals.append((name[:-3], corner, "not measured", parts.get("refused", 0), values.size))
+                continue
+            spread = 3 * values.std(ddof=1)
+            totals.append((name[:-3], corner, f"{values.mean() - spread:.1f} to {values.mean() + spread:.1f}",
+                           parts.get("refused", 0), values.size))
+    return totals
 
 
 # ------------------------------------------------------------------------------
@@ -131,7 +137,7 @@ def write(run, out, commit):
     names = corners()
     gains = {corner: gain_part(run, corner) for corner in names}
     noises = {corner: noise_part(run, corner) for corner in names}
-    offsets = offset_rows(rows(run))
+    offsets = offset_totals(run)
     binding_gain = min(names, key=lambda corner: gains[corner]["model_db"])
     binding_noise = max(names, key=lambda corner: noises[corner][0])
 
@@ -187,15 +193,18 @@ def write(run, out, commit):
     text += ["Offset",
              "~~~~~~",
              "",
-             "The offset rows are the mean and 3 sigma of 20 fixed-seed mismatch samples of the whole"
-             " circuit. Their totals are listed in the following table.",
+             "The offset rows are the mean and 3 sigma (sample deviation) of fixed-seed mismatch samples"
+             " of the whole circuit, taken here from the post step of each sample. A sample whose post"
+             " step refused its gain record as unsettled gives signoff no figure for any row, so it is"
+             " left out here too, and a corner with such samples is not measured in the rows of"
+             " section 4. The totals are listed in the following table.",
              ""]
-    body = []
-    for (row, corner), values in sorted(offsets.items()):
-        body.append([row, corner, f"{min(values):.1f} to {max(values):.1f}", f"{OFFSET_LIMIT_MV:.0f}"])
+    body = [[row, corner, figure, f"{used}", f"{refused}", f"{OFFSET_LIMIT_MV:.0f}"]
+            for row, corner, figure, refused, used in offsets]
     if not body:
-        raise BudgetError("the run holds no offset figure")
-    text += table(["Row", "Corner", "mean -+ 3 sigma (mV)", "limit (mV)"], body)
+        raise BudgetError("the run holds no mismatch sample")
+    text += table(["Row", "Corner", "mean -+ 3 sigma (mV)", "samples used", "samples refused", "limit (mV)"],
+                  body)
     text += ["The architecture budgets the 3-sigma offset at 85 mV, as the root sum of the parts in the"
              " following table. The split of the measured offset into these parts needs a mismatch"
              " sensitivity run of each part, which is not built, so only the totals above are measured"
