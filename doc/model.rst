@@ -55,7 +55,9 @@ conversion gain. The block runs are listed in the following table.
 The output node's time constant is several LO periods, so at the IF it sees
 the devices' conductance averaged over the period. R_eff is therefore the
 reciprocal of the mean conductance over eight phases. A single held phase, in
-which one device of each output is fully on, read R_eff 22% low at tt.
+which one device of each output is fully on, read R_eff 22% low in a model
+bench run at tt (``signoff sim signoff/farlow.toml model --corner tt``, on
+the schematic with the mixer core extracted), as the design notes record.
 
 The commutation factor is the first harmonic of the conversion waveform
 a(v_A1) gm(v_A1) - a(v_A2) gm(v_A2) over one LO period, taken from the drive
