@@ -80,7 +80,8 @@ def gain_part(run, corner):
     commutation = need(values, "commutation", path)
     load_db = need(values, "filter_load_db", path)
     model = need(values, "gain_db", path)
-    transistors = min(values.get("transistor_gain_db", [np.nan]))
+    need(values, "transistor_gain_db", path)
+    transistors = min(values["transistor_gain_db"])
     return {
         "share_db": 20 * np.log10(share), "device_db": 20 * np.log10(device * r_eff),
         "device_gm_ms": device * 1e3, "r_eff_kohm": r_eff * 1e-3,

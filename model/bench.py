@@ -88,22 +88,13 @@ def write_params(path, values):
 # Block runs
 # ------------------------------------------------------------------------------
 
-def held_nodes():
-    """Parameter name and node of every node that the frozen runs hold."""
+def held():
+    """Parameter name, node and choke instance in frozen.spice of every node that the frozen runs hold."""
     for channel_ in CHANNELS.values():
         for gate in channel_["gates"]:
-            yield f"held_g{gate}", f"g{gate}"
-            yield f"held_r_{gate}", f"xgate_{gate}.r"
-            yield f"held_rg_{gate}", f"xgate_{gate}.rg"
-
-
-def held_instances():
-    """Parameter name and choke instance in frozen.spice of every held node."""
-    for channel_ in CHANNELS.values():
-        for gate in channel_["gates"]:
-            yield f"held_g{gate}", f"xh{gate}"
-            yield f"held_r_{gate}", f"xhr{gate}"
-            yield f"held_rg_{gate}", f"xhg{gate}"
+            yield f"held_g{gate}", f"g{gate}", f"xh{gate}"
+            yield f"held_r_{gate}", f"xgate_{gate}.r", f"xhr{gate}"
+            yield f"held_rg_{gate}", f"xgate_{gate}.rg", f"xhg{gate}"
 
 
 def drive_run(folder):
@@ -116,7 +107,7 @@ def drive_run(folder):
         return fit.one_period(fit.last_periods(time, plot[name], DRIVE_END, DRIVE_PERIODS)[1], DRIVE_PERIODS)
 
     found = {"offset_current": {}, "gates": {}, "held": {}, "period": {}}
-    for key, node in held_nodes():
+    for key, node, _ in held():
         found["period"][key] = period(f"v({node})")
     for name in ("lo_0", "lo_90"):
         found["period"][name] = period(f"v({name})")
@@ -143,7 +134,7 @@ def output_run(folder, drive, vdd, phases=OUTPUT_PHASES):
     script = ["*ng_script"]
     for phase in range(phases):
         moment = phase * points // phases
-        for key, instance in held_instances():
+        for key, _, instance in held():
             script.append(f"alter v.{instance}.v_level dc = {drive['period'][key][moment]:.9g}")
         for source, name, inverse in (("v_lo0", "lo_0", False), ("v_lo180", "lo_0", True),
                                       ("v_lo90", "lo_90", False), ("v_lo270", "lo_90", True)):
@@ -222,7 +213,7 @@ def fit_model(vdd, drive, output, coupler, device):
     amplitude_1db = np.mean([parts[name]["amplitude_1db"] for name in CHANNELS])
     v_sat = fit.solve_v_sat(amplitude_1db, gm * r_eff, v_lo, lo)
     card = {
-        "gm": gm, "v_lo": v_lo, "r_eff": r_eff, "c_out": max(c_out, 0.0), "v_sat": v_sat,
+        "gm": gm, "v_lo": v_lo, "r_eff": r_eff, "c_out": c_out, "v_sat": v_sat,
         "offset_i": drive["offset_current"]["i"] * r_eff, "offset_q": drive["offset_current"]["q"] * r_eff,
         "cm_shift": np.mean([output[name]["common"] for name in CHANNELS]) - REFERENCE_V,
         "c_in": coupler["c_in"],

@@ -171,6 +171,8 @@ def output_admittance(impedance, frequency):
     admittance = 1 / complex(impedance)
     if not admittance.real > 0:
         raise MeasurementError(f"the output impedance {impedance:.4g} has no positive conductance")
+    if not admittance.imag >= 0:
+        raise MeasurementError(f"the output impedance {impedance:.4g} is inductive at the IF")
     return 1 / admittance.real, admittance.imag / (2 * np.pi * frequency)
 
 

@@ -64,3 +64,12 @@ def test_budget_with_a_model_log_short_of_a_part_fails(run, tmp_path):
     done = budget(run, tmp_path / "budget.rst")
     assert done.returncode != 0
     assert "commutation" in done.stderr
+
+
+def test_budget_without_the_transistor_gain_fails(run, tmp_path):
+    log = run / "spec" / "model" / "ff_hot" / "command.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines()
+                             if not line.startswith("transistor_gain_db")))
+    done = budget(run, tmp_path / "budget.rst")
+    assert done.returncode != 0
+    assert "transistor_gain_db" in done.stderr

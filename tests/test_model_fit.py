@@ -160,6 +160,8 @@ def test_output_admittance_of_r_and_c():
     assert found_c == pytest.approx(capacitance, rel=1e-9)
     with pytest.raises(MeasurementError):
         fit.output_admittance(-impedance, frequency)
+    with pytest.raises(MeasurementError):
+        fit.output_admittance(np.conj(impedance), frequency)
 
 
 # ------------------------------------------------------------------------------
