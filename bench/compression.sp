@@ -13,7 +13,7 @@
 * so the next power can follow the compression already seen. The EMF amplitude
 * of P dBm behind 50 ohm is sqrt(0.4*10^(P/10)) V.
 v_level  level 0 dc {sqrt(0.4*10**(-40/10))}
-brf      emf 0 v = v(level) * sin(2*pi*2.44e9*time)
+brf      emf 0 v = v(level) * sin(2*pi*rf_frequency*time)
 
 .save v(rf) v(emf) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 
@@ -57,8 +57,8 @@ while done eq 0
   let y = (v(bb_qp) - v(bb_qn)) * sin(2*pi*20e6*time)
   meas tran x_q integ x from=$&window_start to=$&window_end
   meas tran y_q integ y from=$&window_start to=$&window_end
-  let x = v(rf) * cos(2*pi*2.44e9*time)
-  let y = v(rf) * sin(2*pi*2.44e9*time)
+  let x = v(rf) * cos(2*pi*rf_frequency*time)
+  let y = v(rf) * sin(2*pi*rf_frequency*time)
   meas tran x_rf integ x from=$&window_start to=$&window_end
   meas tran y_rf integ y from=$&window_start to=$&window_end
   unlet x y

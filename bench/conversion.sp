@@ -10,7 +10,7 @@
 .param rf_dbm=-40
 .param rf_emf={sqrt(8*50*1e-3*10**(rf_dbm/10))}
 
-vrf    emf 0 sin(0 {rf_emf} 2.44g)
+vrf    emf 0 sin(0 {rf_emf} {rf_frequency})
 
 * LO buffers: the PMOS devices and headers whose sources sit on vdd carry all
 * that the buffers draw. ngspice gives a PMOS drain current as positive when it

@@ -3,6 +3,17 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
+* Bench frequencies
+* ------------------------------------------------------------------------------
+* Every deck and farlow/tone.py take the RF and LO from these two lines. A 50 ns
+* window then holds 122 RF, 121 LO and one IF period.
+.param rf_frequency = 2.44g
+.param lo_frequency = 2.42g
+.param lo_period    = {1 / lo_frequency}
+.csparam rf_frequency = {rf_frequency}
+.csparam lo_period    = {lo_period}
+
+* ------------------------------------------------------------------------------
 * LNA output: the deck's source behind 50 ohm, pad and wire at rf
 * ------------------------------------------------------------------------------
 .subckt lna_model rf emf
@@ -30,7 +41,7 @@ c_n      inn 0 0.5p
 * LO phase: 0 V to vdd, 40 ps edges, 100 ohm
 * ------------------------------------------------------------------------------
 * start = 0 begins low and rises at delay; start = 1 begins high and falls.
-.subckt lo_source out params: delay=0 start=0 period=413.2231p edge=40p
+.subckt lo_source out params: delay=0 start=0 period={lo_period} edge=40p
 v_lo  src 0 pulse({start*vdd} {(1-start)*vdd} {delay} {edge} {edge} {period/2-edge} {period})
 r_lo  src out 100
 .ends

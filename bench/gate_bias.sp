@@ -61,7 +61,7 @@ xsettle_b g_b lo_b vb_mix 0 settle gate_settle swing={gate_share*vdd/2}
 * is taken from v(g) - v(r).
 .control
 set num_threads=1
-let window_start = 100n - 96 * 413.2231p
+let window_start = 100n - 96 * lo_period
 let count = 0
 foreach step -15m 0 15m 30m
   alterparam offset = $step

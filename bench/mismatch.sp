@@ -17,7 +17,7 @@
 * window comes first. v_rf_on takes RF out of the run that reads the swings.
 venvelope envelope 0 pwl(0 {rf_emf} 90n {rf_emf} 90.1n 0)
 v_rf_on   rf_on    0 dc 1
-brf       emf      0 v = v(envelope) * v(rf_on) * sin(2*pi*2.44e9*time)
+brf       emf      0 v = v(envelope) * v(rf_on) * sin(2*pi*rf_frequency*time)
 
 * ------------------------------------------------------------------------------
 * Bias-path probes

@@ -10,7 +10,7 @@
 .param phases=16
 .csparam phases={phases}
 
-v_emf  emf 0 dc 0 ac 1 sin(0 {rf_emf} 2.44g)
+v_emf  emf 0 dc 0 ac 1 sin(0 {rf_emf} {rf_frequency})
 
 * ------------------------------------------------------------------------------
 * Frozen levels

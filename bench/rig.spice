@@ -4,9 +4,6 @@
 
 .include ../spice/farlow_mixer.spice
 
-.param lo_period=413.2231p
-.csparam lo_period={lo_period}
-
 * ------------------------------------------------------------------------------
 * Supplies and pins
 * ------------------------------------------------------------------------------

@@ -30,7 +30,7 @@ vrf  emf 0 0
 * capacitance, which this rate leaves as they are: the gate reactance
 * (2.9 kohm) stays far below the 200 kohm tie and the bootstrap dividers follow
 * it within 2%.
-.param slow_period = {20 * 413.2231p}
+.param slow_period = {20 * lo_period}
 v_lo0   lo0_src   0 pulse(0 {vdd} 17u 1n 1n {slow_period/2 - 1n} {slow_period})
 v_lo90  lo90_src  0 pulse(0 {vdd} {17u + slow_period/4} 1n 1n {slow_period/2 - 1n} {slow_period})
 v_lo180 lo180_src 0 pulse({vdd} 0 17u 1n 1n {slow_period/2 - 1n} {slow_period})

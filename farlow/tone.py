@@ -2,22 +2,38 @@
 # tone.py  coherent tone extraction on transient records
 # ==============================================================================
 
+import pathlib
+import re
+
 import numpy as np
 
 # ------------------------------------------------------------------------------
 # Bench frequencies
 # ------------------------------------------------------------------------------
 
-RF_HZ     = 2.44e9
-LO_HZ     = 2.42e9
-IF_HZ     = RF_HZ - LO_HZ
-WINDOW_S  = 1 / IF_HZ
-POINTS    = 2 ** 15
-DRIFT_DB  = 0.1
+FIXTURES = pathlib.Path(__file__).resolve().parent.parent / "bench" / "fixtures.spice"
+SUFFIXES = {"g": 1e9, "meg": 1e6, "k": 1e3}
 
 
 class MeasurementError(Exception):
     pass
+
+
+def deck_frequency(name, path=FIXTURES):
+    """Frequency in Hz that a .param line of the bench fixtures sets, such as rf_frequency = 2.44g."""
+    text = pathlib.Path(path).read_text()
+    found = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.]+)(g|meg|k)?\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise MeasurementError(f"{path} sets no {name} as a plain number")
+    return float(found.group(1)) * SUFFIXES.get((found.group(2) or "").lower(), 1.0)
+
+
+RF_HZ     = deck_frequency("rf_frequency")
+LO_HZ     = deck_frequency("lo_frequency")
+IF_HZ     = RF_HZ - LO_HZ
+WINDOW_S  = 1 / IF_HZ
+POINTS    = 2 ** 15
+DRIFT_DB  = 0.1
 
 
 def resample(time, values, start, length, points=POINTS):

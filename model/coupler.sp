@@ -19,7 +19,7 @@ v_qn   bb_qn 0 {output_cm_q}
 
 .control
 set num_threads=1
-ac lin 1 2.44g 2.44g
+ac lin 1 $&rf_frequency $&rf_frequency
 write coupler.raw i(v_rf) i(v_ip) i(v_in) i(v_qp) i(v_qn) v(gia1) v(gia2) v(gqa1) v(gqa2)
 .endc
 

@@ -9,7 +9,6 @@
 .include farlow_mixer.spice
 .include levels.spice
 
-.param lo_period=413.2231p
 .param settle_swing={0.25*vdd/2}
 .param bootstrap_swing={0.24*vdd/2}
 .param control_swing={0.28*vdd/2}

@@ -8,7 +8,7 @@
 .include card.spice
 .include model_rig.spice
 
-vrf    emf 0 sin(0 1m 2.44g)
+vrf    emf 0 sin(0 1m {rf_frequency})
 
 .save v(rf) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 
@@ -18,7 +18,7 @@ source sweep.control
 let step = 0
 while step < length(amplitudes)
   let amplitude = amplitudes[step]
-  alter @vrf[sin] = [ 0 $&amplitude 2.44g ]
+  alter @vrf[sin] = [ 0 $&amplitude $&rf_frequency ]
   tran 2p 80n
   let number = step
   set suffix = "$&number"

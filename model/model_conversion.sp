@@ -9,7 +9,7 @@
 .include model_rig.spice
 
 .param rf_emf={sqrt(8*50*1e-3*10**(-40/10))}
-vrf    emf 0 sin(0 {rf_emf} 2.44g)
+vrf    emf 0 sin(0 {rf_emf} {rf_frequency})
 
 .save v(rf) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 .tran 2p 80n

@@ -2,8 +2,6 @@
 * model_rig.spice  supplies, LO and loads around the Verilog-A model
 * ==============================================================================
 
-.param lo_period=413.2231p
-
 vsup   vdd 0 {vdd}
 ven    en_src 0 {vdd}
 ren    en_src en 1k

@@ -11,8 +11,8 @@
 * IF tones at 20 and 30 MHz, third-order products at 10 and 40 MHz, all whole
 * in the 100 ns window
 .param tone_emf={sqrt(8*50*1e-3*10**(-20/10))}
-vrf    emf tone_2 sin(0 {tone_emf} 2.44g)
-vrf2   tone_2 0   sin(0 {tone_emf} 2.45g)
+vrf    emf tone_2 sin(0 {tone_emf} {rf_frequency})
+vrf2   tone_2 0   sin(0 {tone_emf} {rf_frequency + 10meg})
 
 .save v(rf) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 * A 0.25 ps step ceiling keeps the simulator's own error in the product bins

@@ -65,3 +65,29 @@ def test_window_outside_record_fails():
     time, values = record()
     with pytest.raises(tone.MeasurementError, match="outside"):
         tone.tone(time, values, IF, 60e-9)
+
+
+# ------------------------------------------------------------------------------
+# Bench frequencies
+# ------------------------------------------------------------------------------
+
+def test_frequencies_come_from_the_bench_fixtures():
+    assert tone.deck_frequency("rf_frequency") == pytest.approx(2.44e9)
+    assert tone.deck_frequency("lo_frequency") == pytest.approx(2.42e9)
+    assert tone.IF_HZ == pytest.approx(20e6)
+
+
+def test_frequency_with_a_suffix_and_without(tmp_path):
+    deck = tmp_path / "fixtures.spice"
+    deck.write_text(".param rf_frequency = 2.46g\n.param lo_frequency=2420000000\n")
+    assert tone.deck_frequency("rf_frequency", deck) == pytest.approx(2.46e9)
+    assert tone.deck_frequency("lo_frequency", deck) == pytest.approx(2.42e9)
+
+
+def test_missing_or_expression_frequency_fails(tmp_path):
+    deck = tmp_path / "fixtures.spice"
+    deck.write_text(".param lo_frequency = {2 * rf_half}\n")
+    with pytest.raises(tone.MeasurementError):
+        tone.deck_frequency("lo_frequency", deck)
+    with pytest.raises(tone.MeasurementError):
+        tone.deck_frequency("rf_frequency", deck)
