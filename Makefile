@@ -69,7 +69,7 @@ build/model/farlow_mixer.osdi: model/farlow_mixer.va
 # ------------------------------------------------------------------------------
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -200,8 +200,8 @@ the following figure.
    Output noise at 20 MHz by group of sources, with the noise figure estimate
    of each corner.
 
-The noise figure row is not met. The reasons, and the attempts made on it, are
-given in section 11 and in the design record "Noise figure attempts".
+The noise figure row is not met. The reasons, and the three attempts made on
+it, are given in section 11.
 
 6 Settling after en and power-down
 ==================================
@@ -279,5 +279,19 @@ alone, so the LO feedthrough also cancels. The paper describes one channel in
 
 11 Unmet rows and open items
 ============================
+
+The noise figure row is out of reach within the 10 mA supply in this
+architecture, and it is printed as unmet with its best figure. Its three
+attempts are recorded in the design records "Noise figure attempt 1" to
+"Noise figure attempt 3": 16 um2 devices with the first-cut drive (19.71 dB
+at tt), 16 um2 devices with a full-swing drive (19.73 dB at tt, 15.3 mA) and
+the 8 um2 design as built (22.54 dB at tt, 25.21 dB at ss_hot). The LO charge
+that the gates take each cycle grows with the device area that flicker at the
+IF needs. The gate network loads each buffer with about 1.9 times the device's
+gate capacitance at a = 0.65 and b = 0.25, and the buffers deliver that charge
+at about 43% efficiency. 18 dB at ss_hot needs a floor near 14 dB at tt,
+which is that of a 32 um2 device with an ideal drive, about four times today's
+LO charge. Meeting the row needs a change of architecture, such as a buffer
+rail regulated near 1.2 V or a resonant LO path that recovers the gate charge.
 
 .. include:: unmet.rst

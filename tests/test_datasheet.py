@@ -179,3 +179,21 @@ def test_readme_without_markers_fails(tmp_path):
     readme.write_text("# farlow-mixer\n")
     with pytest.raises(datasheet.DatasheetError, match="markers"):
         datasheet.rewrite_readme(readme, "table")
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+
+def test_gain_plot_names_the_run_and_commit(tmp_path):
+    found, configurations = datasheet.gather(CASE, datasheet.read_pending(CASE / "pending"))
+    corners = [corner["name"] for corner in configurations["farlow"]["corner"]]
+    path = tmp_path / "gain.png"
+    datasheet.plot_gain(found, corners, path, "make check", "abc1234")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert "make check, commit abc1234" in " ".join(datasheet.note_lines("make check", "abc1234", "schematic"))
+
+
+def test_run_outside_a_checkout_needs_its_commit(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.commit(tmp_path)

@@ -122,7 +122,7 @@ from the 13 samples that settled, are in the datasheet's error budget.
 
 Every miss stands in signoff/pending with its figure and cause. The noise
 figure is out of reach in this architecture within the 10 mA supply, as
-doc/noise_attempts.rst records. The LO buffers do not swing rail to rail at
+doc/noise_attempts/ records in three attempts. The LO buffers do not swing rail to rail at
 ss_cold, although the gain there is met. The crossings of the ranges are
 recorded in doc/crossings.rst.
 
@@ -143,9 +143,9 @@ set-up on a fresh machine with the tools of this workplace.
 `make test` runs the measurement tests alone. The design has no clocked
 logic, so no logic bench, reset test or OpenROAD flow applies.
 
-The project needs OpenVAF for the model and `signoff`, the sign-off command of this workplace, which runs
-the benches at every corner and holds each figure to the specification. Only
-its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every miss
+The project needs OpenVAF for the model and `signoff`, its sign-off command,
+which runs the benches at every corner and holds each figure to the
+specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every miss
 is on the pending list, signoff/pending, which CI prints.
 
 ## 5 Benches
