@@ -80,30 +80,31 @@ C {devices/lab_pin.sym} -120 420 0 0 {name=l36 lab=vbp}
 C {devices/lab_pin.sym} -80 450 0 1 {name=l37 lab=tail}
 C {devices/lab_pin.sym} -80 420 0 1 {name=l38 lab=vdd}
 T {4 bias units, about 65 uA at tt, for fast CM recovery} -40 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 420 0 0 {name=M4 L=0.25 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 420 0 0 {name=M4 L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 390 0 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 220 420 0 0 {name=l40 lab=tap}
 C {devices/lab_pin.sym} 260 450 0 1 {name=l41 lab=mirror}
 C {devices/lab_pin.sym} 260 420 0 1 {name=l42 lab=vdd}
-T {sense input, weak inversion keeps Vsg low at ss_cold} 300 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 580 420 0 0 {name=M5 L=0.25 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {sense input, weak inversion keeps Vsg low at ss_cold.
+L = 0.5 for the gain that holds 0.50 V at 1.4 V, hot} 300 460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 580 420 0 0 {name=M5 L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 600 390 0 1 {name=l43 lab=tail}
 C {devices/lab_pin.sym} 560 420 0 0 {name=l44 lab=ref}
 C {devices/lab_pin.sym} 600 450 0 1 {name=l45 lab=gate}
 C {devices/lab_pin.sym} 600 420 0 1 {name=l46 lab=vdd}
 T {reference input} 640 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 420 0 0 {name=M6 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 420 0 0 {name=M6 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 390 0 1 {name=l47 lab=mirror}
 C {devices/lab_pin.sym} 900 420 0 0 {name=l48 lab=mirror}
 C {devices/lab_pin.sym} 940 450 0 1 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 940 420 0 1 {name=l50 lab=vss}
-T {load} 980 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 420 0 0 {name=M7 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {load, L = 2 for output resistance} 980 460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 420 0 0 {name=M7 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 390 0 1 {name=l51 lab=gate}
 C {devices/lab_pin.sym} 1240 420 0 0 {name=l52 lab=mirror}
 C {devices/lab_pin.sym} 1280 450 0 1 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1280 420 0 1 {name=l54 lab=vss}
-T {load} 1320 460 0 0 0.15 0.15 {}
+T {load, L = 2 for output resistance} 1320 460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 420 0 0 {name=C5 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 390 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 1600 450 0 1 {name=l56 lab=gate}
