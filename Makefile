@@ -14,7 +14,7 @@ PYTHON_EXE ?= $(PYTHON)
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all setup netlists subckts layout layout-plot model test typical check crossings datasheet clean
+.PHONY: all setup netlists subckts layout layout-plot model test typical check crossings crossing-runs datasheet clean
 
 all: netlists subckts layout model
 
@@ -84,22 +84,31 @@ check: setup all
 # ------------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
 # ------------------------------------------------------------------------------
-# Each block's shortest bench at each crossing, one run at a time. A bench
-# that fails is logged and the rest still run, so the summary lists failures.
-CROSSINGS       := ss_cold_high_supply ff_hot_low_supply ss_hot_passives_low ss_cold_passives_low \
-                   ff_cold_passives_high_low_supply ff_cold_passives_high
-CROSSING_BENCHES := conversion startup stability gate_bias
+# Each block's shortest bench at each crossing, one signoff run per bench and
+# crossing with one ngspice process, so `make -j 2 crossings` holds two. A run
+# that fails is logged with its exit code and the rest still run. Startup runs
+# are listed first because they are the longest.
+CROSSINGS        := ss_cold_high_supply ff_hot_low_supply ss_hot_passives_low ss_cold_passives_low \
+                    ff_cold_passives_high_low_supply ff_cold_passives_high
+CROSSING_BENCHES := startup conversion stability gate_bias
+CROSSING_OUT     ?= build/crossings/runs
+CROSSING_LOGS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
 
 crossings: setup all
-	@mkdir -p build/crossings
-	@rm -f build/crossings/summary.txt
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  log=build/crossings/$$bench.$$corner.log; \
-	  signoff sim crossings/farlow_crossings.toml $$bench --corner $$corner --samples 0 > $$log 2>&1; \
-	  echo "== $$bench $$corner exit $$?" >> build/crossings/summary.txt; \
-	  grep -E '^(row|$$bench )' $$log >> build/crossings/summary.txt; \
-	done; done
+	@rm -f build/crossings/*.log build/crossings/summary.txt
+	@$(MAKE) --no-print-directory crossing-runs
+	@for log in $(CROSSING_LOGS); do \
+	  echo "== $$(basename $$log .log) $$(tail -n 1 $$log)"; \
+	  grep -E '^(row|[a-z_]+ [a-z_0-9]+( vdd=[0-9.]+)?:)' $$log; \
+	done > build/crossings/summary.txt
 	@cat build/crossings/summary.txt
+
+crossing-runs: $(CROSSING_LOGS)
+
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	-signoff sim crossings/farlow_crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --samples 0 -j 1 --out $(CROSSING_OUT)/$* > $@ 2>&1; echo "exit $$?" >> $@
 
 # ------------------------------------------------------------------------------
 # Datasheet
