@@ -550,3 +550,85 @@ transistors' record unsettled (-0.16 dB between the half windows) while the
 model's gain fell to 5.8 dB, so the fault is aimed at model_fit, the fit and
 the model's own run without the transistors, where the common mode is
 measured at every corner (0.81 V at ff_hot, 0.55 to 0.57 V elsewhere).
+
+
+6 LO buffers, common mode and crossings
+=======================================
+
+The failures below were met while the LO buffer swing at ss_cold and the
+common mode at the crossings were worked on, and in the crossing runs. Every
+figure is from the whole circuit with the mixer core extracted and the other
+blocks from their schematics, in single-bench runs named with their commit,
+or from development decks where the note says so.
+
+6.1 LO buffers
+--------------
+
+*Short output pulse at ss_cold.* At ss_cold the buffer output is high for
+only 38% of the LO period (a development deck of one buffer with its two
+couplers). Its rising edge follows the LO through the NAND's series NMOS and
+the two PMOS that sit behind headers, while the falling edge passes two PMOS
+without headers, so the rising path slows most where the overdrive is least.
+Widening the NAND's en NMOS to W=4.8 and the output NMOS to W=16, with a MIM
+on the first stage's header rail, gave a 48% duty cycle and 82.64% of vdd in
+``signoff sim signoff/farlow.toml conversion --corner ss_cold -j 1 --samples
+0`` on a copy at ab792d9 (80.40% as built), but cost 0.24 mA at tt and slowed
+the gate edge at tt from 46.9 to 49.4 ps. It was not kept.
+
+*Swing out of reach.* With the duty cycle balanced, the output stage still
+reaches neither rail within a half period at ss_cold. The chain made 1.4 times
+stronger in every device gave 97.30% at ss_cold but 11.30 mA at tt against
+9.75 mA (conversion bench on a copy at 86a3478). The swing row is therefore
+out of reach within the supply limit, and its three attempts are recorded in
+doc/lo_buffer_attempts. A regulated buffer rail cannot help, because the row
+takes the swing as a share of vdd.
+
+6.2 Common mode
+---------------
+
+*Common mode under 0.50 V at ss, 105 C, 1.4 V, passives low.* The output
+common mode was 0.496 V there. In a development deck of the conversion bench
+at that crossing the OTA output sat at 0.455 V against its balanced level of
+0.853 V (the mirror diode), because each bleeder had to carry 0.64 mA. With
+the OTA's gain near 28 dB (input pair L=0.25, load L=1), that excursion took
+15 mV at the tap, 46 mV at the outputs. The bleeders could carry more with a
+lower gate, so the OTA's gain set the error rather than the bleeders' size.
+The input pair was lengthened to L=0.5 at W=32 and the load to L=2
+at W=8, which raised the loop's DC gain to about 42 dB, and the deck then read
+0.5235 V. The input pair alone at L=0.5 gave 0.518 V.
+
+*Headroom of the OTA tail.* The longer input pair raises the tail node to
+1.18 V at that crossing, which leaves the tail device 0.22 V at 1.4 V. A
+further step in input length or in tail current would need the tail device
+to be shortened or widened first.
+
+The figures of the five corners after the change are listed in the following
+table. They are from ``signoff sim signoff/farlow.toml conversion --corner C
+-j 2 --samples 0`` and ``signoff sim signoff/farlow.toml stability --corner C
+-j 1 --samples 0`` at commit 86a3478. Before the change the CI run on 2340b79
+gave 0.506 to 0.561 V at the corner's supply, 0.506 to 0.511 V at 1.4 V and a
+phase margin of 68.0 to 73.5 degrees.
+
+=========  ===========  ===========  =============  =======  ==========
+Corner     CM (V)       CM at 1.4 V  Gain at 1.4 V  PM       Crossover
+=========  ===========  ===========  =============  =======  ==========
+tt         0.541        0.531        10.98 dB       62.7     33.3 MHz
+ss_cold    0.518        0.518        10.15 dB       60.1     17.3 MHz
+ss_hot     0.530        0.530        10.54 dB       64.5     25.7 MHz
+ff_hot     0.551        0.530        9.02 dB        64.3     39.4 MHz
+ff_cold    0.543        0.529        10.47 dB       60.3     38.1 MHz
+=========  ===========  ===========  =============  =======  ==========
+
+At tt the gain is 11.69 dB and the supply current 9.746 mA (11.66 dB and
+9.730 mA at ab792d9), and the buffer figures are unchanged. The planted
+bypass fault, applied to a copy at 86a3478, takes the phase margin at tt to
+17.4 degrees (stability bench at tt).
+
+*Stretch gain at 1.4 V.* The higher common mode raised the gain at 1.4 V by
+0.08 dB at tt and 0.13 dB at ff_hot, where it is least (9.02 dB against the
+11 dB of the stretch row). The gain there is set by the gate swing that the
+buffers give at 1.4 V (0.33 V against 0.47 V at 1.98 V) and by R_eff. Longer
+bleeders would raise R_eff, but their gates already dominate the OTA's output
+node, and by a hand estimate twice their gate area would take the crossover
+at ss_cold under 10 MHz. The buffers 1.4 times stronger gave 11.23 dB at tt and 1.4 V, at the
+supply cost given above.
