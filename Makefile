@@ -14,7 +14,7 @@ PYTHON_EXE ?= $(PYTHON)
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all setup netlists subckts layout layout-plot model test typical check crossings datasheet clean
+.PHONY: all setup netlists subckts layout layout-plot model test typical check crossings offset-studies datasheet clean
 
 all: netlists subckts layout model
 
@@ -102,6 +102,18 @@ crossings: setup all
 	@cat build/crossings/summary.txt
 
 # ------------------------------------------------------------------------------
+# Offset studies, outside CI
+# ------------------------------------------------------------------------------
+# The mismatch bench's checks on three samples (no RF, 4 ps ceiling, 40 MHz IF)
+# and the offset sensitivity of each part at the nominal draw. The budget
+# takes the sensitivity run.
+STUDIES := build/studies
+
+offset-studies: setup all
+	signoff sim studies/offset.toml mismatch_checks --samples 3 -j 2 --out $(STUDIES)/checks
+	signoff sim studies/offset.toml offset_sensitivity --samples 0 -j 2 --out $(STUDIES)/sensitivity
+
+# ------------------------------------------------------------------------------
 # Datasheet
 # ------------------------------------------------------------------------------
 # Tables, plots and the README's results table from a whole sign-off run, which
@@ -110,7 +122,7 @@ RUN_FOLDER ?= build/signoff
 
 datasheet: setup
 	$(PYTHON) doc/datasheet.py $(RUN_FOLDER)
-	$(PYTHON) doc/budget.py $(RUN_FOLDER)/farlow
+	$(PYTHON) doc/budget.py $(RUN_FOLDER)/farlow --sensitivity $(STUDIES)/sensitivity
 
 clean:
 	rm -rf build

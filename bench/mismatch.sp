@@ -1,6 +1,6 @@
 * farlow-mixer offset and I/Q gain mismatch, one mismatch sample
 * ==============================================================================
-* mismatch.sp  gate shifts by DC, I/Q gain with RF, offset with LO alone
+* mismatch.sp  gate zero points by DC, then gain and offset in one run
 * ==============================================================================
 
 .include fixtures.spice
@@ -10,24 +10,23 @@
 .param rf_emf={sqrt(8*50*1e-3*10**(rf_dbm/10))}
 
 * ------------------------------------------------------------------------------
-* RF for the gain window, then LO alone for the offset window
+* RF
 * ------------------------------------------------------------------------------
-* RF runs from the start and stops at 90 ns. Turning RF on mid-run started a
-* slow drift of the Q output that failed the half-window check, so the gain
-* window comes first. v_rf_on takes RF out of the run that reads the swings.
-venvelope envelope 0 pwl(0 {rf_emf} 90n {rf_emf} 90.1n 0)
+* RF runs through the whole main run. The window's DC is the offset, because
+* the RF product averages to zero over whole IF periods and the RF square
+* cancels between the pairs. v_rf_on takes RF out of the run that reads the
+* phase levels. The frequency is a node in GHz, so that a study can alter it
+* from the fixtures' rf_frequency.
 v_rf_on   rf_on    0 dc 1
-brf       emf      0 v = v(envelope) * v(rf_on) * sin(2*pi*rf_frequency*time)
+v_rf_ghz  rf_ghz   0 dc {rf_frequency / 1g}
+brf       emf      0 v = {rf_emf} * v(rf_on) * sin(2*pi*v(rf_ghz)*1e9*time)
 
 * ------------------------------------------------------------------------------
 * Bias-path probes
 * ------------------------------------------------------------------------------
-* For the DC sweeps each gate is forced to vb_mix + v(sweep) + its level at
+* For the DC points each gate is forced to vb_mix + v(sweep) + its level at
 * one LO phase through a closed switch and a 0 V probe, which reads the
-* current into its bias path. The coupler's r and rg are forced the same way
-* about vb_mix and vctl, because with the LO running they follow the gate and
-* R_G never sees the gate's whole swing. The switches are open in the
-* transients.
+* current into its bias path. The switches are open in the transients.
 v_sweep  sweep  0 dc 0
 v_probe  probe  0 dc 0
 .model probe_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
@@ -48,6 +47,21 @@ xforce_qa2     xdut.gqa2          xdut.vb_mix  sweep  probe  forced
 xforce_qb1     xdut.gqb1          xdut.vb_mix  sweep  probe  forced
 xforce_qb2     xdut.gqb2          xdut.vb_mix  sweep  probe  forced
 
+* vb_mix and vctl are held at their running means. Left free, the phase
+* currents of R_X and R_Y, which cancel only over the whole period, took vctl
+* to -0.54 V at ss_cold and the operating point to ngspice's transient
+* fallback.
+xforce_vb_mix  xdut.vb_mix        0            0      probe  forced
+xforce_vctl    xdut.vctl          0            0      probe  forced
+
+* ------------------------------------------------------------------------------
+* Coupler nodes r and rg
+* ------------------------------------------------------------------------------
+* Every use of the coupler's inner nodes r (bootstrap, about vb_mix) and rg
+* (R_G's gate, about vctl) is in this section and in the save line of the
+* phase-level run below. With the LO running both follow the gate, so R_G
+* never sees the gate's whole swing, and the DC points force them to their
+* level at the same phase as the gate.
 xforce_r_ia1   xdut.xgate_ia1.r   xdut.vb_mix  0      probe  forced
 xforce_r_ia2   xdut.xgate_ia2.r   xdut.vb_mix  0      probe  forced
 xforce_r_ib1   xdut.xgate_ib1.r   xdut.vb_mix  0      probe  forced
@@ -71,26 +85,51 @@ set num_threads=1
 set gates = ( ia1 ia2 ib1 ib2 qa1 qa2 qb1 qb2 )
 
 * ------------------------------------------------------------------------------
-* Gate, r and rg over one LO period
+* Coupler nodes r and rg, free from the start
 * ------------------------------------------------------------------------------
-* Each node's level about its own mean is read at eight phases of the last LO
-* period of a short run, after the rig has released the nodes at 20.1 ns. The
-* small-signal share at the operating point reads the gate about 0.3 of the
-* buffer swing where it swings 0.25. Two states alone leave out the edges and
-* read every gate 5 to 8 mV low at tt.
+* The rig's settle switches would pin r and rg at a steady level until
+* 20.1 ns. Their LO reactance is near 2 kohm, so the 5 kohm switch stops most
+* of their swing, and at release each node jumped by up to 60 mV as its LO
+* stood. For the 8 ns that r took to return, R_G carried that step into the
+* gate and left the gate mean 7 to 10 mV off its start. Opening these 16
+* switches lets r and rg settle from t = 0 through R_X and R_Y (about 6 ns)
+* while the gates are still held.
+foreach gate $gates
+  altermod @xsr{$gate}:settle_switch[vt] = 1.5
+  altermod @xsg{$gate}:settle_switch[vt] = 1.5
+end
+
+* ------------------------------------------------------------------------------
+* Phase levels of gate, r and rg
+* ------------------------------------------------------------------------------
+* Each node's level about its own mean is read at 16 phases of the last LO
+* period. Eight phases put a sample at every 52 ps and missed the shape of the
+* gate edges.
+*
+* The same run gives each gate's release step. While the rig's 5 kohm switch
+* holds a gate, it pulls the LO square toward its target by about a tenth of
+* the swing each half period, and the switch opens at 20.06 ns at one phase
+* of that droop. The gate mean then stood 8 mV above or below its target as
+* its LO stood (2 mV for Q at tt). The step is set by the LO phase at release
+* and the gate waveform, not by the target, so the main run's target is the
+* zero less this step.
 save v(xdut.gia1) v(xdut.gia2) v(xdut.gib1) v(xdut.gib2) v(xdut.gqa1) v(xdut.gqa2) v(xdut.gqb1) v(xdut.gqb2)
 +    v(xdut.xgate_ia1.r) v(xdut.xgate_ia2.r) v(xdut.xgate_ib1.r) v(xdut.xgate_ib2.r)
 +    v(xdut.xgate_qa1.r) v(xdut.xgate_qa2.r) v(xdut.xgate_qb1.r) v(xdut.xgate_qb2.r)
 +    v(xdut.xgate_ia1.rg) v(xdut.xgate_ia2.rg) v(xdut.xgate_ib1.rg) v(xdut.xgate_ib2.rg)
 +    v(xdut.xgate_qa1.rg) v(xdut.xgate_qa2.rg) v(xdut.xgate_qb1.rg) v(xdut.xgate_qb2.rg)
++    v(xdut.vb_mix) v(xdut.vctl)
 alter v_rf_on dc = 0
-tran 2p 24n
+tran 4p 24n
 alter v_rf_on dc = 1
 set run = $curplot
-let count = 8
+let count = 16
 let period_start = 24n - lo_period
+meas tran mean_vb_mix avg v(xdut.vb_mix) from=$&period_start to=24n
+meas tran mean_vctl avg v(xdut.vctl) from=$&period_start to=24n
 foreach gate $gates
   meas tran mean_g avg v(xdut.g{$gate}) from=$&period_start to=24n
+  let release_{$gate} = mean_g - mean_vb_mix
   meas tran mean_r avg v(xdut.xgate_{$gate}.r) from=$&period_start to=24n
   meas tran mean_rg avg v(xdut.xgate_{$gate}.rg) from=$&period_start to=24n
   let wave_{$gate}    = vector(count)
@@ -98,7 +137,7 @@ foreach gate $gates
   let wave_rg_{$gate} = vector(count)
   let phase = 0
   while phase lt count
-    let moment = period_start + phase * lo_period / count
+    let moment = period_start + (phase + 0.5) * lo_period / count
     meas tran level find v(xdut.g{$gate}) at=$&moment
     let wave_{$gate}[phase] = level - mean_g
     meas tran level find v(xdut.xgate_{$gate}.r) at=$&moment
@@ -112,25 +151,30 @@ end
 setplot new
 set store = $curplot
 foreach gate $gates
+  let release_{$gate} = {$run}.release_{$gate}
   let wave_{$gate}    = {$run}.wave_{$gate}
   let wave_r_{$gate}  = {$run}.wave_r_{$gate}
   let wave_rg_{$gate} = {$run}.wave_rg_{$gate}
 end
 let count = {$run}.count
+let mean_vb_mix = {$run}.mean_vb_mix
+let mean_vctl = {$run}.mean_vctl
 
 * ------------------------------------------------------------------------------
-* Bias-path current of each gate over the LO period
+* Bias-path current of each gate at three DC points a phase
 * ------------------------------------------------------------------------------
-* One sweep a phase, with every gate, r and rg at its level at that phase, so
-* the currents of R_X into vb_mix and of R_Y into vctl cancel between the
-* couplers as they do while running. The gate mean settles where the
-* bias-path current summed over the phases is zero, which sets the gate shift
-* that the main run starts from.
+* One sweep a phase, with every gate, r and rg at its level at that phase.
+* The sum over the phases is the mean bias-path current, close to linear in
+* the gate mean near its zero.
+* gmin stays at the transient's 1e-12, so that the zero found here is the one
+* that the main run sees, junction leakage included.
 destroy $run
 delete all
 save all
-option gmin=1e-16 abstol=1e-16
+alter v.xforce_vb_mix.v_phase dc = $&mean_vb_mix
+alter v.xforce_vctl.v_phase dc = $&mean_vctl
 alter v_probe dc = 1
+let step = 4m
 let phase = 0
 while phase lt count
   foreach gate $gates
@@ -141,11 +185,10 @@ while phase lt count
     let level = wave_rg_{$gate}[phase]
     alter v.xforce_rg_{$gate}.v_phase dc = $&level
   end
-  dc v_sweep -40m 40m 2m
+  dc v_sweep -4m 4m 4m
   foreach gate $gates
     let path_{$gate} = i(v.xforce_{$gate}.v_read)
   end
-  let grid = v(sweep)
   set sweep_plot = $curplot
   setplot $store
   foreach gate $gates
@@ -155,46 +198,60 @@ while phase lt count
       let sum_{$gate} = sum_{$gate} + {$sweep_plot}.path_{$gate}
     end
   end
-  let grid = {$sweep_plot}.grid
   destroy $sweep_plot
   let phase = phase + 1
 end
 alter v_probe dc = 0
-option gmin=1e-12 abstol=1e-12
 
-let points = length(grid)
+* ------------------------------------------------------------------------------
+* Zero of each gate's mean bias-path current
+* ------------------------------------------------------------------------------
+* The probe current flows from the target into the gate, so it rises with the
+* gate voltage. The zero is that of the parabola through the three points,
+* found by two Newton steps from the straight line's zero. A zero further out
+* than three steps is an extrapolation that the bench refuses.
 foreach gate $gates
-  let current = sum_{$gate}
-  let located = 0
-  let found = 0
-  let k = 0
-  while k lt points - 1
-    if located eq 0
-      if current[k] le 0
-        if current[k + 1] gt 0
-          let found = grid[k] + (grid[k + 1] - grid[k]) * current[k] / (current[k] - current[k + 1])
-          let located = 1
-        end
-      end
-    end
-    let k = k + 1
-  end
-  if located eq 0
-    echo "error: no zero of the mean bias-path current of gate $gate"
+  let current = sum_{$gate} / count
+  let down = current[0]
+  let mid  = current[1]
+  let up   = current[2]
+  let slope = (up - down) / (2 * step)
+  let bend  = (up - 2 * mid + down) / (2 * step * step)
+  if slope le 0
+    echo "error: the mean bias-path current of gate $gate does not rise with its voltage"
     quit 1
   end
-  let shift_mv = found * 1e3
+  let zero = -mid / slope
+  let zero = zero - (bend * zero * zero + slope * zero + mid) / (2 * bend * zero + slope)
+  let zero = zero - (bend * zero * zero + slope * zero + mid) / (2 * bend * zero + slope)
+  if abs(zero) gt 3 * step
+    echo "error: the zero of gate $gate lies outside three DC steps"
+    quit 1
+  end
+  let shift_mv = zero * 1e3
+  let release_mv = release_{$gate} * 1e3
+  let conductance_ns = slope * 1e9
   echo "gate_shift_{$gate}_mv = $&shift_mv"
-  alter v_shift_{$gate} dc = $&found
+  echo "gate_release_{$gate}_mv = $&release_mv"
+  echo "gate_conductance_{$gate}_ns = $&conductance_ns"
+  let target = zero - release_{$gate}
+  alter v_shift_{$gate} dc = $&target
 end
 
 * ------------------------------------------------------------------------------
 * Gain and offset from the running LO
 * ------------------------------------------------------------------------------
+* The bias-path devices of every gate are saved to check the start against
+* the transient's own mean current.
 destroy all
 delete all
 save v(rf) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
-tran 2p 116n
-write mismatch.raw v(rf) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
+foreach gate $gates
+  save @m.xdut.xgate_{$gate}.xmr.msky130_fd_pr__nfet_01v8[id]
+  save @m.xdut.xgate_{$gate}.xmt.msky130_fd_pr__nfet_01v8[id]
+  save @m.xdut.xgate_{$gate}.xmd1.msky130_fd_pr__nfet_01v8[id]
+end
+tran 2p 90n
+write mismatch.raw
 .endc
 .end

@@ -22,6 +22,38 @@ NOISE_GROUPS    = ("mixer_flicker", "mixer_thermal", "bleeders", "rl", "rg")
 # The budgets of the architecture, against which each part is set
 OFFSET_BUDGET_MV = (("mixer devices", 65), ("bleeders", 40), ("gate means, four gates at 3 mV", 32),
                     ("R_L", 10))
+OFFSET_CORNERS   = ("tt", "ss_cold", "ff_cold")
+GATES            = ("ia1", "ia2", "ib1", "ib2", "qa1", "qa2", "qb1", "qb2")
+
+# ------------------------------------------------------------------------------
+# Kit mismatch model (sky130A, models_global.spice and the device subcircuits)
+# ------------------------------------------------------------------------------
+# Threshold slopes in V um, resistor slopes as a fraction in um and sqrt(um).
+# Each instance draws once, whatever its nf, with W the total width.
+NFET_VTH_SLOPE     = 3.356e-3
+PFET_VTH_SLOPE     = 5.856e-3
+POLY_BODY_SLOPE    = 2.060e-2
+POLY_HEAD_SLOPE    = 6.300e-2
+
+
+def nfet_sigma(width, length):
+    """Threshold sigma of one nfet_01v8 instance, with the kit's size factor."""
+    factor = ((0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965)
+              * (0.001 * 56 / (width * length) + 0.999))
+    return NFET_VTH_SLOPE * factor / np.sqrt(width * length)
+
+
+def pfet_sigma(width, length):
+    return PFET_VTH_SLOPE / np.sqrt(width * length)
+
+
+def poly_sigma(body, head, width, length):
+    """Resistance sigma in ohms of one res_high_po instance, body and head drawn apart."""
+    return np.hypot(body * POLY_BODY_SLOPE / np.sqrt(width * length), head * POLY_HEAD_SLOPE / np.sqrt(width))
+
+
+# Mixer device: four W=4, L=0.25 fingers, each its own instance in the drawn core
+MIXER_DEVICE_SIGMA = nfet_sigma(4, 0.25) / 2
 
 
 class BudgetError(Exception):
@@ -130,15 +162,81 @@ def offset_totals(run):
     return totals
 
 
+def sample_folders(run, corner):
+    """The mismatch samples at a corner whose post step gave figures, as offset_totals takes them."""
+    folders = []
+    for folder in sorted((run / "spec" / "mismatch").glob(f"{corner}_sample_*")):
+        log = folder / "post.log"
+        if not log.is_file():
+            raise BudgetError(f"{log}: no such file")
+        if not re.search(r"(?mi)^\s*error", log.read_text(errors="replace")):
+            folders.append(folder)
+    if len(folders) < 2:
+        raise BudgetError(f"{run}: fewer than two measured mismatch samples at {corner}")
+    return folders
+
+
+def gate_shift_sigma(run, corner):
+    """Pooled sample deviation, in volts, of the gate shifts that each sample's bench found."""
+    deviations = []
+    for gate in GATES:
+        values = []
+        for folder in sample_folders(run, corner):
+            log = folder / "run.log"
+            values.append(need(printed(log), f"gate_shift_{gate}_mv", log))
+        deviations.append(np.var(values, ddof=1))
+    return float(np.sqrt(np.mean(deviations))) * 1e-3
+
+
+def offset_spread(run, corner, name):
+    values = []
+    for folder in sample_folders(run, corner):
+        log = folder / "post.log"
+        values.append(need(printed(log), name, log))
+    values = np.array(values)
+    return float(values.mean()), float(values.std(ddof=1)), values.size
+
+
+def offset_split(sensitivity_run, mismatch_run, corner):
+    """Sigma in volts of each part's share of the I and Q offsets, and the measured sigma."""
+    path = sensitivity_run / "spec" / "offset_sensitivity" / corner / "post.log"
+    values = printed(path)
+    figure = lambda name: need(values, name, path)
+    shift = gate_shift_sigma(mismatch_run, corner)
+    resistor = {part: poly_sigma(figure(f"{part}_body_ohm"), figure(f"{part}_head_ohm"), width, length)
+                for part, width, length in (("rl", 5.73, 29.4), ("bleeder_res", 5.73, 2.06), ("sink_res", 5.73, 5.67))}
+
+    split = {}
+    for channel, gate_a in (("I", "gate_a_i_v_per_v"), ("Q", "gate_a_q_v_per_v")):
+        gates = 2 * (figure(gate_a) ** 2 + figure("gate_b_q_v_per_v") ** 2)
+        parts = {
+            "mixer devices":    np.sqrt(gates) * MIXER_DEVICE_SIGMA,
+            "gate means":       np.sqrt(gates) * shift,
+            "bleeders":         np.sqrt(2) * abs(figure("bleeder_i_v_per_v")) * pfet_sigma(640, 0.25),
+            "bleeder resistors": np.sqrt(2) * abs(figure("bleeder_res_q_v_per_ohm")) * resistor["bleeder_res"],
+            "sinks":            np.sqrt(2) * abs(figure("sink_q_v_per_v")) * nfet_sigma(80, 0.5),
+            "sink resistors":   np.sqrt(2) * abs(figure("sink_res_i_v_per_ohm")) * resistor["sink_res"],
+            "R_L":              np.sqrt(8) * abs(figure("rl_i_v_per_ohm")) * resistor["rl"],
+        }
+        mean, sigma, count = offset_spread(mismatch_run, corner, f"offset_{channel.lower()}_mv")
+        split[channel] = {"parts": parts, "total": float(np.sqrt(sum(value ** 2 for value in parts.values()))),
+                          "measured": sigma * 1e-3, "mean": mean * 1e-3, "samples": count,
+                          "gain_a": figure(gate_a), "gain_b": figure("gate_b_q_v_per_v")}
+    return split, shift
+
+
 # ------------------------------------------------------------------------------
 # Document
 # ------------------------------------------------------------------------------
 
-def write(run, out, commit):
+def write(run, out, commit, mismatch_run=None, sensitivity_run=None):
+    mismatch_run = mismatch_run or run
+    if sensitivity_run is None:
+        raise BudgetError("no offset sensitivity run is given (--sensitivity), so the offset cannot be split")
     names = corners()
     gains = {corner: gain_part(run, corner) for corner in names}
     noises = {corner: noise_part(run, corner) for corner in names}
-    offsets = offset_totals(run)
+    offsets = offset_totals(mismatch_run)
     binding_gain = min(names, key=lambda corner: gains[corner]["model_db"])
     binding_noise = max(names, key=lambda corner: noises[corner][0])
 
@@ -207,10 +305,33 @@ def write(run, out, commit):
     text += table(["Row", "Corner", "mean -+ 3 sigma (mV)", "samples used", "samples refused", "limit (mV)"],
                   body)
     text += ["The architecture budgets the 3-sigma offset at 85 mV, as the root sum of the parts in the"
-             " following table. The split of the measured offset into these parts needs a mismatch"
-             " sensitivity run of each part, which is not built, so only the totals above are measured"
-             " and the split stands open in signoff/pending.", ""]
+             " following table.", ""]
     text += table(["Part", "budget, 3 sigma (mV)"], [[name, f"{value}"] for name, value in OFFSET_BUDGET_MV])
+
+    text += [f"The measured offset is split by the offset sensitivity study in {sensitivity_run} and the"
+             f" mismatch samples in {mismatch_run}. In the study one instance of each part is stepped by a"
+             " known amount at the nominal draw (a gate shift for the mixer devices and the gate means, a"
+             " threshold step for a bleeder and a sink, a 1% body step for each resistor), and the change"
+             " of the output offset per unit step is multiplied by the instance's sigma from the kit's"
+             " mismatch model and by the root of the number of such instances in a channel. The gate"
+             " means take the pooled deviation of the gate shifts that the mismatch samples found. The"
+             " parts add in quadrature and are set against the measured sigma of the samples in the"
+             " following table, in mV at one sigma.", ""]
+    parts = ["mixer devices", "gate means", "bleeders", "bleeder resistors", "sinks", "sink resistors", "R_L"]
+    body, leaders = [], {}
+    for corner in OFFSET_CORNERS:
+        split, shift = offset_split(sensitivity_run, mismatch_run, corner)
+        for channel in ("I", "Q"):
+            part = split[channel]
+            body.append([corner, channel] + [f"{part['parts'][name] * 1e3:.1f}" for name in parts]
+                        + [f"{part['total'] * 1e3:.1f}", f"{part['measured'] * 1e3:.1f}", f"{part['samples']}"])
+            leader = max(parts, key=lambda name: part["parts"][name])
+            leaders.setdefault(leader, []).append(100 * part["parts"][leader] ** 2 / part["total"] ** 2)
+    text += table(["Corner", "Channel"] + parts + ["root sum", "measured", "samples"], body)
+    for leader, shares in leaders.items():
+        text += [f"The {leader} lead at {len(shares)} of the {len(body)} corner and channel pairs, with"
+                 f" {min(shares):.0f}% to {max(shares):.0f}% of the predicted variance.", ""]
+
     systematic = max(abs(value) for corner in names
                      for value in printed(run / "spec" / "model" / corner / "command.log").get("offset_mv", [np.nan]))
     if not np.isfinite(systematic):
@@ -224,11 +345,13 @@ def main():
     parser = argparse.ArgumentParser(description="error budget from a sign-off run")
     parser.add_argument("run", nargs="?", default="build/signoff/farlow", type=Path)
     parser.add_argument("--out", default=ROOT / "doc" / "error_budget.rst", type=Path)
+    parser.add_argument("--mismatch", type=Path, help="run holding the mismatch samples, if not the run itself")
+    parser.add_argument("--sensitivity", type=Path, help="run of the offset_sensitivity study")
     arguments = parser.parse_args()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     try:
-        write(arguments.run, arguments.out, commit)
+        write(arguments.run, arguments.out, commit, arguments.mismatch, arguments.sensitivity)
     except BudgetError as failure:
         print(f"budget: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -20,7 +20,6 @@ NS = 1e-9
 
 CONVERSION_START  = 40 * NS
 MISMATCH_START    = 40 * NS
-MISMATCH_OFFSET   = 95 * NS
 COMPRESSION_FIRST = 40 * NS
 COMPRESSION_STEP  = 55 * NS
 STARTUP_ENABLE    = 18e-6
@@ -139,18 +138,105 @@ def compression_bench(folder):
     emit("reference_dbm", powers[0])
 
 
-def mismatch(folder):
-    plot = raw.read_plot(folder / "mismatch.raw", "tran")
+def mismatch_figures(path, rf_hz=RF_HZ, start=MISMATCH_START, with_rf=True):
+    """I/Q gain and phase mismatch and both offsets of one mismatch record."""
+    plot = raw.read_plot(path, "tran")
     time = plot.scale
-    offset_length = 50 / LO_HZ
-    for name, positive, negative in (("offset_i_mv", "v(bb_ip)", "v(bb_in)"), ("offset_q_mv", "v(bb_qp)", "v(bb_qn)")):
-        emit(name, window_mean(time, plot[positive] - plot[negative], MISMATCH_OFFSET, offset_length) * 1e3)
+    if_hz = rf_hz - LO_HZ
+    figures = {}
+    if with_rf:
+        rf = tone.tone(time, plot["v(rf)"], rf_hz, start, 1 / if_hz)
+        found = {}
+        for name, positive, negative in (("I", "v(bb_ip)", "v(bb_in)"), ("Q", "v(bb_qp)", "v(bb_qn)")):
+            difference = plot[positive] - plot[negative]
+            tone.check_steady(time, difference, if_hz, start, 1 / if_hz, f"{name} channel")
+            found[name] = tone.tone(time, difference, if_hz, start, 1 / if_hz)
+        figures["iq_gain_db"] = iq.gain_mismatch_db(tone.db(found["I"] / rf), tone.db(found["Q"] / rf))
+        figures["iq_phase_deg"] = iq.quadrature_deg(found["I"], found["Q"]) - 90
 
-    rf = tone.tone(time, plot["v(rf)"], RF_HZ, MISMATCH_START)
-    tone_i = channel(plot, "v(bb_ip)", "v(bb_in)", MISMATCH_START, label="I channel")
-    tone_q = channel(plot, "v(bb_qp)", "v(bb_qn)", MISMATCH_START, label="Q channel")
-    emit("iq_gain_db", iq.gain_mismatch_db(tone.db(tone_i / rf), tone.db(tone_q / rf)))
-    emit("iq_phase_deg", iq.quadrature_deg(tone_i, tone_q) - 90)
+    # the RF product and its square average out over whole IF periods
+    for name, positive, negative in (("offset_i_mv", "v(bb_ip)", "v(bb_in)"), ("offset_q_mv", "v(bb_qp)", "v(bb_qn)")):
+        figures[name] = iq.window_offset(time, plot[positive] - plot[negative], start, 1 / if_hz, if_hz) * 1e3
+    return figures
+
+
+MIXER_GATES     = ("ia1", "ia2", "ib1", "ib2", "qa1", "qa2", "qb1", "qb2")
+BIAS_PATH_PARTS = ("xmr", "xmt", "xmd1")
+
+
+def gate_starts(folder, start=MISMATCH_START, length=WINDOW_S):
+    """Each gate's distance in volts from the zero of its bias-path current over the window.
+
+    The mean current of the gate's bias-path devices in the main run, over the DC conductance
+    that the deck printed, so the transient is checked against the DC points that set its start.
+    """
+    plot = raw.read_plot(folder / "mismatch.raw", "tran")
+    printed = printed_values(folder / "run.log")
+    starts = {}
+    for gate in MIXER_GATES:
+        conductance = printed.get(f"gate_conductance_{gate}_ns")
+        if conductance is None or conductance <= 0:
+            raise MeasurementError(f"the run log gives no positive gate_conductance_{gate}_ns")
+        current = 0
+        for part in BIAS_PATH_PARTS:
+            name = f"i(@m.xdut.xgate_{gate}.{part}.msky130_fd_pr__nfet_01v8[id])"
+            if name not in plot.names:
+                raise MeasurementError(f"mismatch.raw holds no {name}")
+            current = current + plot[name]
+        starts[gate] = window_mean(plot.scale, current, start, length) / (conductance * 1e-9)
+    return starts
+
+
+def mismatch(folder):
+    for name, value in mismatch_figures(folder / "mismatch.raw").items():
+        emit(name, value)
+    starts = gate_starts(folder)
+    emit("gate_start_mv", max(starts.values(), key=abs) * 1e3)
+
+
+def mismatch_checks(folder):
+    """The mismatch figures of the reference run and of each variant, prefixed by the variant."""
+    if40_rf_hz = printed_values(folder / "run.log").get("if40_rf_ghz")
+    if if40_rf_hz is None:
+        raise MeasurementError("the run log gives no if40_rf_ghz, the RF of the 40 MHz variant")
+    variants = (("", "mismatch.raw", RF_HZ, True), ("no_rf_", "checks_no_rf.raw", RF_HZ, False),
+                ("ceiling_", "checks_ceiling.raw", RF_HZ, True), ("if40_", "checks_if40.raw", if40_rf_hz * 1e9, True))
+    for prefix, name, rf_hz, with_rf in variants:
+        for figure, value in mismatch_figures(folder / name, rf_hz, with_rf=with_rf).items():
+            emit(prefix + figure, value)
+
+
+# Each sensitivity run: its file, and the figure, channel and step of each of its two steps
+SENSITIVITY_RUNS = (
+    ("sensitivity_gates.raw",      (("gate_a_i_v_per_v", "I", "gate_step_v"),
+                                    ("gate_b_q_v_per_v", "Q", "gate_step_v"))),
+    ("sensitivity_thresholds.raw", (("bleeder_i_v_per_v", "I", "vth_step_v"),
+                                    ("sink_q_v_per_v", "Q", "vth_step_v"))),
+    ("sensitivity_resistors.raw",  (("rl_i_v_per_ohm", "I", "rl_body_ohm"),
+                                    ("bleeder_res_q_v_per_ohm", "Q", "bleeder_res_body_ohm"))),
+    ("sensitivity_mixed.raw",      (("sink_res_i_v_per_ohm", "I", "sink_res_body_ohm"),
+                                    ("gate_a_q_v_per_v", "Q", "gate_step_v"))),
+)
+
+
+def offset_sensitivity(folder):
+    """Output offset change per unit step of one instance, against the unstepped run."""
+    printed = printed_values(folder / "run.log")
+    needed = {step for _, steps in SENSITIVITY_RUNS for _, _, step in steps} | {"res_step"}
+    missing = sorted(needed - set(printed))
+    if missing:
+        raise MeasurementError(f"the run log gives no {', '.join(missing)}")
+    reference = mismatch_figures(folder / "mismatch.raw")
+    for name in ("rl_body_ohm", "rl_head_ohm", "bleeder_res_body_ohm", "bleeder_res_head_ohm",
+                 "sink_res_body_ohm", "sink_res_head_ohm"):
+        emit(name, printed[name])
+
+    for raw_name, steps in SENSITIVITY_RUNS:
+        stepped = mismatch_figures(folder / raw_name)
+        for figure, channel, step_name in steps:
+            step = printed[step_name] * (printed["res_step"] if step_name.endswith("_ohm") else 1.0)
+            offset = f"offset_{channel.lower()}_mv"
+            emit(figure, (stepped[offset] - reference[offset]) * 1e-3 / step)
 
 
 def noise_phases(folder):
@@ -218,6 +304,8 @@ BENCHES = {
     "conversion":  conversion,
     "compression": compression_bench,
     "mismatch":    mismatch,
+    "mismatch_checks": mismatch_checks,
+    "offset_sensitivity": offset_sensitivity,
     "noise":       noise_bench,
     "gate_bias":   gate_bias_bench,
     "startup":     startup,

@@ -2,20 +2,31 @@
 # test_budget.py  error budget tables from a sign-off run of known figures
 # ==============================================================================
 
+import importlib.util
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = Path(__file__).parent / "cases" / "budget"
 
 
-def budget(run, out):
-    return subprocess.run([sys.executable, str(ROOT / "doc" / "budget.py"), str(run), "--out", str(out)],
-                          capture_output=True, text=True, timeout=60)
+def budget(run, out, sensitivity=True):
+    command = [sys.executable, str(ROOT / "doc" / "budget.py"), str(run), "--out", str(out)]
+    if sensitivity:
+        command += ["--sensitivity", str(run / "sensitivity")]
+    return subprocess.run(command, capture_output=True, text=True, timeout=60)
+
+
+def load_budget():
+    spec = importlib.util.spec_from_file_location("budget", ROOT / "doc" / "budget.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture
@@ -73,3 +84,55 @@ def test_budget_without_the_transistor_gain_fails(run, tmp_path):
     done = budget(run, tmp_path / "budget.rst")
     assert done.returncode != 0
     assert "transistor_gain_db" in done.stderr
+
+
+def test_kit_mismatch_sigmas():
+    module = load_budget()
+    assert module.nfet_sigma(4, 0.25) == pytest.approx(4.5346e-3, rel=1e-3)
+    assert module.pfet_sigma(640, 0.25) == pytest.approx(0.46295e-3, rel=1e-3)
+    assert module.poly_sigma(1000, 0, 5.73, 29.4) == pytest.approx(1000 * 0.0206 / 12.979, rel=1e-3)
+    assert module.poly_sigma(0, 50, 5.73, 29.4) == pytest.approx(50 * 0.063 / 2.3937, rel=1e-3)
+
+
+def test_offset_split_of_a_known_run(run):
+    module = load_budget()
+    split, shift = module.offset_split(run / "sensitivity", run, "tt")
+    device = 4.5346e-3 / 2
+    assert shift == pytest.approx(1e-3, rel=1e-6)
+    assert split["I"]["parts"]["mixer devices"] == pytest.approx(np.sqrt(50) * device, rel=1e-3)
+    assert split["I"]["parts"]["gate means"] == pytest.approx(np.sqrt(50) * 1e-3, rel=1e-6)
+    assert split["I"]["parts"]["R_L"] == 0
+    assert split["I"]["measured"] == pytest.approx(np.sqrt(1575) * 1e-3, rel=1e-6)
+    assert split["Q"]["measured"] == pytest.approx(np.sqrt(2425 / 3) * 1e-3, rel=1e-6)
+
+    # the refused ff_cold sample is left out, as in the totals
+    split, shift = module.offset_split(run / "sensitivity", run, "ff_cold")
+    assert shift == pytest.approx(0.5e-3, rel=1e-6)
+    assert split["I"]["samples"] == 3
+
+
+def test_offset_split_in_the_document(run, tmp_path):
+    out = tmp_path / "budget.rst"
+    done = budget(run, out)
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    assert "The mixer devices lead at 6 of the 6 corner and channel pairs" in text
+
+
+def test_budget_without_a_sensitivity_run_fails(run, tmp_path):
+    done = budget(run, tmp_path / "budget.rst", sensitivity=False)
+    assert done.returncode != 0
+    assert "sensitivity" in done.stderr
+
+
+def test_budget_with_a_missing_sensitivity_log_fails(run, tmp_path):
+    (run / "sensitivity" / "spec" / "offset_sensitivity" / "ss_cold" / "post.log").unlink()
+    done = budget(run, tmp_path / "budget.rst")
+    assert done.returncode != 0
+    assert "post.log" in done.stderr
+
+
+def test_budget_with_a_garbled_gate_shift_fails(run, tmp_path):
+    log = run / "spec" / "mismatch" / "tt_sample_1" / "run.log"
+    log.write_text(log.read_text().replace("gate_shift_qb2_mv = 1.0", "gate_shift_qb2_mv = 1.0.0"))
+    assert budget(run, tmp_path / "budget.rst").returncode != 0

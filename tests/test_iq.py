@@ -29,3 +29,22 @@ def test_phase_wraps_across_180():
 def test_missing_tone_fails():
     with pytest.raises(iq.MeasurementError):
         iq.quadrature_deg(0, 1j)
+
+
+def test_window_offset_takes_out_whole_if_periods():
+    time = np.linspace(0, 100e-9, 20001)
+    difference = 0.012 + 0.05 * np.sin(2 * np.pi * 20e6 * time + 0.3) + 0.01 * np.sin(2 * np.pi * 2.42e9 * time)
+    assert iq.window_offset(time, difference, 40e-9, 50e-9, 20e6) == pytest.approx(0.012, abs=2e-5)
+    assert iq.window_offset(time, -difference, 40e-9, 50e-9, 20e6) == pytest.approx(-0.012, abs=2e-5)
+
+
+def test_window_offset_of_a_part_period_fails():
+    time = np.linspace(0, 100e-9, 20001)
+    with pytest.raises(iq.MeasurementError):
+        iq.window_offset(time, np.zeros_like(time), 40e-9, 25e-9, 20e6)
+
+
+def test_window_offset_outside_the_record_fails():
+    time = np.linspace(0, 60e-9, 2001)
+    with pytest.raises(iq.MeasurementError):
+        iq.window_offset(time, np.zeros_like(time), 40e-9, 50e-9, 20e6)
