@@ -12,14 +12,15 @@
 * ------------------------------------------------------------------------------
 * RF
 * ------------------------------------------------------------------------------
-* RF runs through the whole main run. The window's DC is the offset, because
-* the RF product averages to zero over whole IF periods and the RF square
-* cancels between the pairs. v_rf_on takes RF out of the run that reads the
-* phase levels. The frequency is a node in GHz, so that a study can alter it
-* from the fixtures' rf_frequency.
+* The main run is LO alone until 40 ns, for the offset, and RF from then on,
+* for the gain. The window DC with RF read Q up to 6.5 mV away from the DC
+* without RF (design notes, section 5), so the offset is not taken under the
+* tone. v_rf_on takes RF out of the whole run, and the frequency is a node in
+* GHz, so that a study can alter both.
 v_rf_on   rf_on    0 dc 1
+v_rf_gate rf_gate  0 dc 0 pwl(0 0 40n 0 40.01n 1)
 v_rf_ghz  rf_ghz   0 dc {rf_frequency / 1g}
-brf       emf      0 v = {rf_emf} * v(rf_on) * sin(2*pi*v(rf_ghz)*1e9*time)
+brf       emf      0 v = {rf_emf} * v(rf_on) * v(rf_gate) * sin(2*pi*v(rf_ghz)*1e9*time)
 
 * ------------------------------------------------------------------------------
 * Bias-path probes
@@ -85,15 +86,16 @@ set num_threads=1
 set gates = ( ia1 ia2 ib1 ib2 qa1 qa2 qb1 qb2 )
 
 * ------------------------------------------------------------------------------
-* Coupler nodes r and rg, free from the start
+* Coupler nodes r and rg in the short run
 * ------------------------------------------------------------------------------
 * The rig's settle switches would pin r and rg at a steady level until
 * 20.1 ns. Their LO reactance is near 2 kohm, so the 5 kohm switch stops most
 * of their swing, and at release each node jumped by up to 60 mV as its LO
 * stood. For the 8 ns that r took to return, R_G carried that step into the
-* gate and left the gate mean 7 to 10 mV off its start. Opening these 16
-* switches lets r and rg settle from t = 0 through R_X and R_Y (about 6 ns)
-* while the gates are still held.
+* gate and left the gate mean 7 to 10 mV off its start. In the short run these
+* 16 switches close only while the rig's control is above 1.5 V, which starts
+* r and rg near their running levels in the first 1.5 ns, and then let them
+* settle through R_X and R_Y.
 foreach gate $gates
   altermod @xsr{$gate}:settle_switch[vt] = 1.5
   altermod @xsg{$gate}:settle_switch[vt] = 1.5
@@ -106,13 +108,14 @@ end
 * period. Eight phases put a sample at every 52 ps and missed the shape of the
 * gate edges.
 *
-* The same run gives each gate's release step. While the rig's 5 kohm switch
-* holds a gate, it pulls the LO square toward its target by about a tenth of
-* the swing each half period, and the switch opens at 20.06 ns at one phase
-* of that droop. The gate mean then stood 8 mV above or below its target as
-* its LO stood (2 mV for Q at tt). The step is set by the LO phase at release
-* and the gate waveform, not by the target, so the main run's target is the
-* zero less this step.
+* The same run gives each gate's release step over its last eight LO periods.
+* While the rig's 5 kohm switch holds a gate, it
+* pulls the LO square toward its target by about a tenth of the swing each
+* half period, and the switch opens at 20.06 ns at one phase of that droop.
+* The gate mean then stood 8 mV above or below its target as its LO stood
+* (2 mV for Q at tt). The step is set by the LO phase at release and the gate
+* waveform, not by the target, so the main run's target is the zero less this
+* step.
 save v(xdut.gia1) v(xdut.gia2) v(xdut.gib1) v(xdut.gib2) v(xdut.gqa1) v(xdut.gqa2) v(xdut.gqb1) v(xdut.gqb2)
 +    v(xdut.xgate_ia1.r) v(xdut.xgate_ia2.r) v(xdut.xgate_ib1.r) v(xdut.xgate_ib2.r)
 +    v(xdut.xgate_qa1.r) v(xdut.xgate_qa2.r) v(xdut.xgate_qb1.r) v(xdut.xgate_qb2.r)
@@ -125,11 +128,14 @@ alter v_rf_on dc = 1
 set run = $curplot
 let count = 16
 let period_start = 24n - lo_period
+let settled_start = 24n - 8 * lo_period
 meas tran mean_vb_mix avg v(xdut.vb_mix) from=$&period_start to=24n
 meas tran mean_vctl avg v(xdut.vctl) from=$&period_start to=24n
+meas tran settled_vb_mix avg v(xdut.vb_mix) from=$&settled_start to=24n
 foreach gate $gates
+  meas tran settled_g avg v(xdut.g{$gate}) from=$&settled_start to=24n
+  let release_{$gate} = settled_g - settled_vb_mix
   meas tran mean_g avg v(xdut.g{$gate}) from=$&period_start to=24n
-  let release_{$gate} = mean_g - mean_vb_mix
   meas tran mean_r avg v(xdut.xgate_{$gate}.r) from=$&period_start to=24n
   meas tran mean_rg avg v(xdut.xgate_{$gate}.rg) from=$&period_start to=24n
   let wave_{$gate}    = vector(count)
@@ -242,7 +248,8 @@ end
 * Gain and offset from the running LO
 * ------------------------------------------------------------------------------
 * The bias-path devices of every gate are saved to check the start against
-* the transient's own mean current.
+* the transient's own mean current. The 4 ps step ceiling moved no figure by
+* more than 0.1 mV or 0.003 dB against 2 ps (design notes, section 5).
 destroy all
 delete all
 save v(rf) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
@@ -251,7 +258,7 @@ foreach gate $gates
   save @m.xdut.xgate_{$gate}.xmt.msky130_fd_pr__nfet_01v8[id]
   save @m.xdut.xgate_{$gate}.xmd1.msky130_fd_pr__nfet_01v8[id]
 end
-tran 2p 90n
+tran 4p 110n
 write mismatch.raw
 .endc
 .end

@@ -42,7 +42,7 @@ let stepped = shift_ia1 + gate_step
 alter v_shift_ia1 dc = $&stepped
 let stepped = shift_qb1 + gate_step
 alter v_shift_qb1 dc = $&stepped
-tran 2p 90n
+tran 4p 110n
 write sensitivity_gates.raw
 alter v_shift_ia1 dc = $&shift_ia1
 alter v_shift_qb1 dc = $&shift_qb1
@@ -54,7 +54,7 @@ let stepped = old_bleed + vth_step
 alter @m.xdut.xcm_i.xm8.msky130_fd_pr__pfet_01v8[delvto] = $&stepped
 let stepped = old_sink + vth_step
 alter @m.xdut.xcm_q.xm13.msky130_fd_pr__nfet_01v8[delvto] = $&stepped
-tran 2p 90n
+tran 4p 110n
 write sensitivity_thresholds.raw
 alter @m.xdut.xcm_i.xm8.msky130_fd_pr__pfet_01v8[delvto] = $&old_bleed
 alter @m.xdut.xcm_q.xm13.msky130_fd_pr__nfet_01v8[delvto] = $&old_sink
@@ -64,7 +64,7 @@ let stepped = body_rl * (1 + res_step)
 alter @r.xdut.xmix.x44.x0.rbody[resistance] = $&stepped
 let stepped = body_bleed * (1 + res_step)
 alter @r.xdut.xcm_q.xr7.rbody[resistance] = $&stepped
-tran 2p 90n
+tran 4p 110n
 write sensitivity_resistors.raw
 alter @r.xdut.xmix.x44.x0.rbody[resistance] = $&body_rl
 alter @r.xdut.xcm_q.xr7.rbody[resistance] = $&body_bleed
@@ -75,7 +75,7 @@ alter @r.xdut.xcm_i.xr10.rbody[resistance] = $&stepped
 let shift_qa1 = @v_shift_qa1[dc]
 let stepped = shift_qa1 + gate_step
 alter v_shift_qa1 dc = $&stepped
-tran 2p 90n
+tran 4p 110n
 write sensitivity_mixed.raw
 .endc
 .end

@@ -19,7 +19,9 @@ from .tone import IF_HZ, LO_HZ, RF_HZ, WINDOW_S, MeasurementError
 NS = 1e-9
 
 CONVERSION_START  = 40 * NS
-MISMATCH_START    = 40 * NS
+MISMATCH_START    = 60 * NS
+MISMATCH_OFFSET   = 25 * NS
+OFFSET_PERIODS    = 36
 COMPRESSION_FIRST = 40 * NS
 COMPRESSION_STEP  = 55 * NS
 STARTUP_ENABLE    = 18e-6
@@ -138,33 +140,49 @@ def compression_bench(folder):
     emit("reference_dbm", powers[0])
 
 
-def mismatch_figures(path, rf_hz=RF_HZ, start=MISMATCH_START, with_rf=True):
-    """I/Q gain and phase mismatch and both offsets of one mismatch record."""
-    plot = raw.read_plot(path, "tran")
-    time = plot.scale
-    if_hz = rf_hz - LO_HZ
+def offset_figures(time, plot, start=MISMATCH_OFFSET, periods=OFFSET_PERIODS):
+    """Both offsets over whole LO periods of a stretch without RF."""
     figures = {}
-    if with_rf:
-        rf = tone.tone(time, plot["v(rf)"], rf_hz, start, 1 / if_hz)
-        found = {}
-        for name, positive, negative in (("I", "v(bb_ip)", "v(bb_in)"), ("Q", "v(bb_qp)", "v(bb_qn)")):
-            difference = plot[positive] - plot[negative]
-            tone.check_steady(time, difference, if_hz, start, 1 / if_hz, f"{name} channel")
-            found[name] = tone.tone(time, difference, if_hz, start, 1 / if_hz)
-        figures["iq_gain_db"] = iq.gain_mismatch_db(tone.db(found["I"] / rf), tone.db(found["Q"] / rf))
-        figures["iq_phase_deg"] = iq.quadrature_deg(found["I"], found["Q"]) - 90
-
-    # the RF product and its square average out over whole IF periods
     for name, positive, negative in (("offset_i_mv", "v(bb_ip)", "v(bb_in)"), ("offset_q_mv", "v(bb_qp)", "v(bb_qn)")):
-        figures[name] = iq.window_offset(time, plot[positive] - plot[negative], start, 1 / if_hz, if_hz) * 1e3
+        figures[name] = iq.window_offset(time, plot[positive] - plot[negative], start, periods / LO_HZ, LO_HZ) * 1e3
     return figures
+
+
+def gain_figures(time, plot, start=MISMATCH_START):
+    """I/Q gain and phase mismatch over one IF period with RF."""
+    rf = tone.tone(time, plot["v(rf)"], RF_HZ, start)
+    found = {}
+    for name, positive, negative in (("I", "v(bb_ip)", "v(bb_in)"), ("Q", "v(bb_qp)", "v(bb_qn)")):
+        difference = plot[positive] - plot[negative]
+        tone.check_steady(time, difference, IF_HZ, start, WINDOW_S, f"{name} channel")
+        found[name] = tone.tone(time, difference, IF_HZ, start)
+    return {"iq_gain_db": iq.gain_mismatch_db(tone.db(found["I"] / rf), tone.db(found["Q"] / rf)),
+            "iq_phase_deg": iq.quadrature_deg(found["I"], found["Q"]) - 90}
+
+
+def mismatch_checks(folder):
+    """The reference run's figures, and those of each variant prefixed by the variant."""
+    reference = raw.read_plot(folder / "mismatch.raw", "tran")
+    without_rf = raw.read_plot(folder / "checks_no_rf.raw", "tran")
+    fine = raw.read_plot(folder / "checks_fine.raw", "tran")
+    figures = offset_figures(reference.scale, reference) | gain_figures(reference.scale, reference)
+    figures |= {"no_rf_" + name: value for name, value in offset_figures(without_rf.scale, without_rf).items()}
+
+    # the same stretch of the runs without RF and with it, after the tone has started
+    late = {"start": MISMATCH_START, "periods": round(WINDOW_S * LO_HZ)}
+    figures |= {"no_rf_late_" + name: value for name, value in offset_figures(without_rf.scale, without_rf, **late).items()}
+    figures |= {"rf_late_" + name: value for name, value in offset_figures(reference.scale, reference, **late).items()}
+    figures |= {"fine_" + name: value for name, value in
+                (offset_figures(fine.scale, fine) | gain_figures(fine.scale, fine)).items()}
+    for name, value in figures.items():
+        emit(name, value)
 
 
 MIXER_GATES     = ("ia1", "ia2", "ib1", "ib2", "qa1", "qa2", "qb1", "qb2")
 BIAS_PATH_PARTS = ("xmr", "xmt", "xmd1")
 
 
-def gate_starts(folder, start=MISMATCH_START, length=WINDOW_S):
+def gate_starts(folder, start=MISMATCH_OFFSET, length=OFFSET_PERIODS / LO_HZ):
     """Each gate's distance in volts from the zero of its bias-path current over the window.
 
     The mean current of the gate's bias-path devices in the main run, over the DC conductance
@@ -188,22 +206,11 @@ def gate_starts(folder, start=MISMATCH_START, length=WINDOW_S):
 
 
 def mismatch(folder):
-    for name, value in mismatch_figures(folder / "mismatch.raw").items():
+    plot = raw.read_plot(folder / "mismatch.raw", "tran")
+    for name, value in (gain_figures(plot.scale, plot) | offset_figures(plot.scale, plot)).items():
         emit(name, value)
     starts = gate_starts(folder)
     emit("gate_start_mv", max(starts.values(), key=abs) * 1e3)
-
-
-def mismatch_checks(folder):
-    """The mismatch figures of the reference run and of each variant, prefixed by the variant."""
-    if40_rf_hz = printed_values(folder / "run.log").get("if40_rf_ghz")
-    if if40_rf_hz is None:
-        raise MeasurementError("the run log gives no if40_rf_ghz, the RF of the 40 MHz variant")
-    variants = (("", "mismatch.raw", RF_HZ, True), ("no_rf_", "checks_no_rf.raw", RF_HZ, False),
-                ("ceiling_", "checks_ceiling.raw", RF_HZ, True), ("if40_", "checks_if40.raw", if40_rf_hz * 1e9, True))
-    for prefix, name, rf_hz, with_rf in variants:
-        for figure, value in mismatch_figures(folder / name, rf_hz, with_rf=with_rf).items():
-            emit(prefix + figure, value)
 
 
 # Each sensitivity run: its file, and the figure, channel and step of each of its two steps
@@ -226,13 +233,15 @@ def offset_sensitivity(folder):
     missing = sorted(needed - set(printed))
     if missing:
         raise MeasurementError(f"the run log gives no {', '.join(missing)}")
-    reference = mismatch_figures(folder / "mismatch.raw")
+    plot = raw.read_plot(folder / "mismatch.raw", "tran")
+    reference = offset_figures(plot.scale, plot)
     for name in ("rl_body_ohm", "rl_head_ohm", "bleeder_res_body_ohm", "bleeder_res_head_ohm",
                  "sink_res_body_ohm", "sink_res_head_ohm"):
         emit(name, printed[name])
 
     for raw_name, steps in SENSITIVITY_RUNS:
-        stepped = mismatch_figures(folder / raw_name)
+        plot = raw.read_plot(folder / raw_name, "tran")
+        stepped = offset_figures(plot.scale, plot)
         for figure, channel, step_name in steps:
             step = printed[step_name] * (printed["res_step"] if step_name.endswith("_ohm") else 1.0)
             offset = f"offset_{channel.lower()}_mv"

@@ -24,12 +24,14 @@ def write_raw(path, names, columns):
     path.write_bytes(("\n".join(header) + "\n").encode() + np.column_stack(columns).astype("<f8").tobytes())
 
 
-def record(folder, mean_currents, end=90e-9):
-    """Offsets of +4 mV on I and -6 mV on Q, I at twice Q's gain, and the given mean bias-path currents."""
+def record(folder, mean_currents, end=110e-9):
+    """Offsets of +4 mV on I and -6 mV on Q before RF starts at 40 ns, then I at twice Q's gain and
+    2 mV more on each offset, and the given mean bias-path currents."""
     time = np.arange(0, end + 1e-15, 2e-12)
-    rf = 0.01 * np.cos(2 * np.pi * tone.RF_HZ * time)
-    tone_i = 0.03 * np.cos(2 * np.pi * tone.IF_HZ * time) + 0.004
-    tone_q = 0.015 * np.cos(2 * np.pi * tone.IF_HZ * time + np.pi / 2) - 0.006
+    on = time >= 40e-9
+    rf = 0.01 * np.cos(2 * np.pi * tone.RF_HZ * time) * on
+    tone_i = (0.03 * np.cos(2 * np.pi * tone.IF_HZ * time) + 0.002) * on + 0.004
+    tone_q = (0.015 * np.cos(2 * np.pi * tone.IF_HZ * time + np.pi / 2) + 0.002) * on - 0.006
     names = ["time", "v(rf)", "v(bb_ip)", "v(bb_in)", "v(bb_qp)", "v(bb_qn)"]
     columns = [time, rf, 0.55 + tone_i / 2, 0.55 - tone_i / 2, 0.55 + tone_q / 2, 0.55 - tone_q / 2]
     for gate in post.MIXER_GATES:
@@ -72,7 +74,7 @@ def test_gate_start_picks_the_largest_either_order(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    done, figures = run_post(record(tmp_path, {}, end=60e-9))
+    done, figures = run_post(record(tmp_path, {}, end=100e-9))
     assert done.returncode != 0
     assert "offset_i_mv" not in figures
 
