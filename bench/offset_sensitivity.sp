@@ -14,7 +14,11 @@
 * channels share only their bias. Every instance is on the positive output.
 * A gate shift stands for the mixer device's threshold with the opposite
 * sign, because the gate floats for the whole run. The R_L segment is the
-* extracted core's x44, which ends at bb_ip.
+* extracted core's x44, which ends at bb_ip. Every transient makes its own
+* plot current, so the steps are kept in a plot of their own and the bench
+* returns to it after each run.
+setplot new
+set keep = $curplot
 let gate_step = 5m
 let vth_step  = 5m
 let res_step  = 0.01
@@ -44,6 +48,7 @@ let stepped = shift_qb1 + gate_step
 alter v_shift_qb1 dc = $&stepped
 tran 4p 110n
 write sensitivity_gates.raw
+setplot $keep
 alter v_shift_ia1 dc = $&shift_ia1
 alter v_shift_qb1 dc = $&shift_qb1
 
@@ -56,6 +61,7 @@ let stepped = old_sink + vth_step
 alter @m.xdut.xcm_q.xm13.msky130_fd_pr__nfet_01v8[delvto] = $&stepped
 tran 4p 110n
 write sensitivity_thresholds.raw
+setplot $keep
 alter @m.xdut.xcm_i.xm8.msky130_fd_pr__pfet_01v8[delvto] = $&old_bleed
 alter @m.xdut.xcm_q.xm13.msky130_fd_pr__nfet_01v8[delvto] = $&old_sink
 
@@ -66,6 +72,7 @@ let stepped = body_bleed * (1 + res_step)
 alter @r.xdut.xcm_q.xr7.rbody[resistance] = $&stepped
 tran 4p 110n
 write sensitivity_resistors.raw
+setplot $keep
 alter @r.xdut.xmix.x44.x0.rbody[resistance] = $&body_rl
 alter @r.xdut.xcm_q.xr7.rbody[resistance] = $&body_bleed
 

@@ -140,9 +140,7 @@ def offset_totals(run):
     for folder in sorted((run / "spec" / "mismatch").glob("*_sample_*")):
         corner = folder.name.split("_sample_")[0]
         log = folder / "post.log"
-        if not log.is_file():
-            raise BudgetError(f"{log}: no such file")
-        if re.search(r"(?mi)^\s*error", log.read_text(errors="replace")):
+        if refused(folder):
             found.setdefault(corner, {}).setdefault("refused", 0)
             found[corner]["refused"] += 1
             continue
@@ -162,15 +160,24 @@ def offset_totals(run):
     return totals
 
 
+def refused(folder):
+    """Whether a mismatch sample gave signoff no figure: its post step or its deck stopped on an error.
+
+    A sample with neither a post log nor an error line in its run log is a missing input.
+    """
+    post = folder / "post.log"
+    if post.is_file():
+        return bool(re.search(r"(?mi)^\s*error", post.read_text(errors="replace")))
+    run = folder / "run.log"
+    if run.is_file() and re.search(r"(?m)^error:", run.read_text(errors="replace")):
+        return True
+    raise BudgetError(f"{post}: no such file")
+
+
 def sample_folders(run, corner):
     """The mismatch samples at a corner whose post step gave figures, as offset_totals takes them."""
-    folders = []
-    for folder in sorted((run / "spec" / "mismatch").glob(f"{corner}_sample_*")):
-        log = folder / "post.log"
-        if not log.is_file():
-            raise BudgetError(f"{log}: no such file")
-        if not re.search(r"(?mi)^\s*error", log.read_text(errors="replace")):
-            folders.append(folder)
+    folders = [folder for folder in sorted((run / "spec" / "mismatch").glob(f"{corner}_sample_*"))
+               if not refused(folder)]
     if len(folders) < 2:
         raise BudgetError(f"{run}: fewer than two measured mismatch samples at {corner}")
     return folders
@@ -229,6 +236,56 @@ def offset_split(sensitivity_run, mismatch_run, corner):
 # Document
 # ------------------------------------------------------------------------------
 
+def offset_section(mismatch_run, sensitivity_run):
+    """The offset totals and their split into parts, as document lines."""
+    offsets = offset_totals(mismatch_run)
+    text = []
+    text += ["Offset",
+             "~~~~~~",
+             "",
+             "The offset rows are the mean and 3 sigma (sample deviation) of fixed-seed mismatch samples"
+             " of the whole circuit, taken here from the post step of each sample. A sample whose post"
+             " step refused its gain record as unsettled gives signoff no figure for any row, so it is"
+             " left out here too, and a corner with such samples is not measured in the rows of"
+             " section 4. The totals are listed in the following table.",
+             ""]
+    body = [[row, corner, figure, f"{used}", f"{refused}", f"{OFFSET_LIMIT_MV:.0f}"]
+            for row, corner, figure, refused, used in offsets]
+    if not body:
+        raise BudgetError("the run holds no mismatch sample")
+    text += table(["Row", "Corner", "mean -+ 3 sigma (mV)", "samples used", "samples refused", "limit (mV)"],
+                  body)
+    text += ["The architecture budgets the 3-sigma offset at 85 mV, as the root sum of the parts in the"
+             " following table.", ""]
+    text += table(["Part", "budget, 3 sigma (mV)"], [[name, f"{value}"] for name, value in OFFSET_BUDGET_MV])
+
+    text += [f"The measured offset is split by the offset sensitivity study in {sensitivity_run} and the"
+             f" mismatch samples in {mismatch_run}. In the study one instance of each part is stepped by a"
+             " known amount at the nominal draw (a gate shift for the mixer devices and the gate means, a"
+             " threshold step for a bleeder and a sink, a 1% body step for each resistor), and the change"
+             " of the output offset per unit step is multiplied by the instance's sigma from the kit's"
+             " mismatch model and by the root of the number of such instances in a channel. The gate"
+             " means take the pooled deviation of the gate shifts that the mismatch samples found. The"
+             " parts add in quadrature and are set against the measured sigma of the samples in the"
+             " following table, in mV at one sigma.", ""]
+    parts = ["mixer devices", "gate means", "bleeders", "bleeder resistors", "sinks", "sink resistors", "R_L"]
+    body, leaders = [], {}
+    for corner in OFFSET_CORNERS:
+        split, shift = offset_split(sensitivity_run, mismatch_run, corner)
+        for channel in ("I", "Q"):
+            part = split[channel]
+            body.append([corner, channel] + [f"{part['parts'][name] * 1e3:.1f}" for name in parts]
+                        + [f"{part['total'] * 1e3:.1f}", f"{part['measured'] * 1e3:.1f}", f"{part['samples']}"])
+            leader = max(parts, key=lambda name: part["parts"][name])
+            leaders.setdefault(leader, []).append(100 * part["parts"][leader] ** 2 / part["total"] ** 2)
+    text += table(["Corner", "Channel"] + parts + ["root sum", "measured", "samples"], body)
+    for leader, shares in leaders.items():
+        text += [f"The {leader} lead at {len(shares)} of the {len(body)} corner and channel pairs, with"
+                 f" {min(shares):.0f}% to {max(shares):.0f}% of the predicted variance.", ""]
+
+    return text
+
+
 def write(run, out, commit, mismatch_run=None, sensitivity_run=None):
     mismatch_run = mismatch_run or run
     if sensitivity_run is None:
@@ -236,7 +293,6 @@ def write(run, out, commit, mismatch_run=None, sensitivity_run=None):
     names = corners()
     gains = {corner: gain_part(run, corner) for corner in names}
     noises = {corner: noise_part(run, corner) for corner in names}
-    offsets = offset_totals(mismatch_run)
     binding_gain = min(names, key=lambda corner: gains[corner]["model_db"])
     binding_noise = max(names, key=lambda corner: noises[corner][0])
 
@@ -289,48 +345,7 @@ def write(run, out, commit, mismatch_run=None, sensitivity_run=None):
     text += [f"The binding corner is {binding_noise}. The estimate is over the specification's"
              f" {NOISE_LIMIT_DB:.0f} dB at {where}, and an unmet row stands in section 11.", ""]
 
-    text += ["Offset",
-             "~~~~~~",
-             "",
-             "The offset rows are the mean and 3 sigma (sample deviation) of fixed-seed mismatch samples"
-             " of the whole circuit, taken here from the post step of each sample. A sample whose post"
-             " step refused its gain record as unsettled gives signoff no figure for any row, so it is"
-             " left out here too, and a corner with such samples is not measured in the rows of"
-             " section 4. The totals are listed in the following table.",
-             ""]
-    body = [[row, corner, figure, f"{used}", f"{refused}", f"{OFFSET_LIMIT_MV:.0f}"]
-            for row, corner, figure, refused, used in offsets]
-    if not body:
-        raise BudgetError("the run holds no mismatch sample")
-    text += table(["Row", "Corner", "mean -+ 3 sigma (mV)", "samples used", "samples refused", "limit (mV)"],
-                  body)
-    text += ["The architecture budgets the 3-sigma offset at 85 mV, as the root sum of the parts in the"
-             " following table.", ""]
-    text += table(["Part", "budget, 3 sigma (mV)"], [[name, f"{value}"] for name, value in OFFSET_BUDGET_MV])
-
-    text += [f"The measured offset is split by the offset sensitivity study in {sensitivity_run} and the"
-             f" mismatch samples in {mismatch_run}. In the study one instance of each part is stepped by a"
-             " known amount at the nominal draw (a gate shift for the mixer devices and the gate means, a"
-             " threshold step for a bleeder and a sink, a 1% body step for each resistor), and the change"
-             " of the output offset per unit step is multiplied by the instance's sigma from the kit's"
-             " mismatch model and by the root of the number of such instances in a channel. The gate"
-             " means take the pooled deviation of the gate shifts that the mismatch samples found. The"
-             " parts add in quadrature and are set against the measured sigma of the samples in the"
-             " following table, in mV at one sigma.", ""]
-    parts = ["mixer devices", "gate means", "bleeders", "bleeder resistors", "sinks", "sink resistors", "R_L"]
-    body, leaders = [], {}
-    for corner in OFFSET_CORNERS:
-        split, shift = offset_split(sensitivity_run, mismatch_run, corner)
-        for channel in ("I", "Q"):
-            part = split[channel]
-            body.append([corner, channel] + [f"{part['parts'][name] * 1e3:.1f}" for name in parts]
-                        + [f"{part['total'] * 1e3:.1f}", f"{part['measured'] * 1e3:.1f}", f"{part['samples']}"])
-            leader = max(parts, key=lambda name: part["parts"][name])
-            leaders.setdefault(leader, []).append(100 * part["parts"][leader] ** 2 / part["total"] ** 2)
-    text += table(["Corner", "Channel"] + parts + ["root sum", "measured", "samples"], body)
-    for leader, shares in leaders.items():
-        text += [f"The {leader} lead at {len(shares)} of the {len(body)} corner and channel pairs, with"
-                 f" {min(shares):.0f}% to {max(shares):.0f}% of the predicted variance.", ""]
+    text += offset_section(mismatch_run, sensitivity_run)
 
     systematic = max(abs(value) for corner in names
                      for value in printed(run / "spec" / "model" / corner / "command.log").get("offset_mv", [np.nan]))
@@ -341,17 +356,37 @@ def write(run, out, commit, mismatch_run=None, sensitivity_run=None):
     out.write_text("\n".join(text))
 
 
+def write_offset(out, commit, mismatch_run, sensitivity_run):
+    """The offset part alone, for runs that hold no gain or noise benches."""
+    if mismatch_run is None or sensitivity_run is None:
+        raise BudgetError("the offset part needs a mismatch run (--mismatch) and a sensitivity run (--sensitivity)")
+    text = [".. ==============================================================================",
+            f".. {out.name}  generated by doc/budget.py --offset-only, do not edit",
+            ".. ==============================================================================",
+            "",
+            f"The offset budget below is generated by doc/budget.py on commit {commit} from the runs named"
+            " in it. The mixer core is its extraction and the other blocks are their schematics with"
+            " estimated wire loads.",
+            ""]
+    text += offset_section(mismatch_run, sensitivity_run)
+    out.write_text("\n".join(text))
+
+
 def main():
     parser = argparse.ArgumentParser(description="error budget from a sign-off run")
     parser.add_argument("run", nargs="?", default="build/signoff/farlow", type=Path)
     parser.add_argument("--out", default=ROOT / "doc" / "error_budget.rst", type=Path)
     parser.add_argument("--mismatch", type=Path, help="run holding the mismatch samples, if not the run itself")
     parser.add_argument("--sensitivity", type=Path, help="run of the offset_sensitivity study")
+    parser.add_argument("--offset-only", action="store_true", help="write the offset part alone")
     arguments = parser.parse_args()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     try:
-        write(arguments.run, arguments.out, commit, arguments.mismatch, arguments.sensitivity)
+        if arguments.offset_only:
+            write_offset(arguments.out, commit, arguments.mismatch or arguments.run, arguments.sensitivity)
+        else:
+            write(arguments.run, arguments.out, commit, arguments.mismatch, arguments.sensitivity)
     except BudgetError as failure:
         print(f"budget: {failure}", file=sys.stderr)
         sys.exit(1)

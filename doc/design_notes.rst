@@ -550,3 +550,113 @@ transistors' record unsettled (-0.16 dB between the half windows) while the
 model's gain fell to 5.8 dB, so the fault is aimed at model_fit, the fit and
 the model's own run without the transistors, where the common mode is
 measured at every corner (0.81 V at ff_hot, 0.55 to 0.57 V elsewhere).
+
+
+5 Mismatch and offset
+=====================
+
+The mismatch bench (bench/mismatch.sp) runs each sample in three steps. A
+24 ns run without RF reads every gate, r and rg at 16 phases of the last LO
+period, and each gate's release step. Three DC points a phase (-4, 0 and
++4 mV about vb_mix) give each gate's mean bias-path current, and the parabola
+through them gives the gate's zero. One main run then starts every gate at its
+zero, runs the LO alone until 40 ns and RF from 40 ns. The offsets are the DC
+of 36 LO periods from 25 ns, and the I/Q gain is taken over one IF period from
+60 ns. The post step also divides each gate's mean bias-path current over the
+offset window by its DC conductance, which places the gate against the zero of
+its current in the transient itself (gate_start_mv). The failures below were
+met while the bench was rebuilt. Figures are from the schematic blocks with
+the extracted core. Each note names its run, and a development copy is
+bench/mismatch.sp at the commit named with the gate, r, rg, vb_mix and vctl
+nodes also saved.
+
+*Transient fallback at ss_cold.* At ss_cold the operating point of every DC
+sweep failed Newton, gmin and source stepping and fell back to ngspice's
+transient operating point (run on ab792d9). That state was false: vctl sat
+at -0.54 V at two of the phases, one gate's conductance read 0.64 mS, and
+another gate's current fell as its voltage rose, so the bench stopped. The
+forced r and rg nodes push a current through R_X and R_Y that cancels only
+over the whole LO period, and at a single phase it dragged vctl, the replica
+level in bias_gen, off its running value. The DC points now hold vb_mix and
+vctl at their means from the short run, and gmin stays at the transient's
+1e-12 rather than 1e-16. Every DC point then converged without the fallback
+at tt, ss_cold and ff_cold (nominal runs of the development copy).
+
+*r and rg pinned by the rig.* The rig's settle switches held r and rg at
+vb_mix and vctl through 5 kohm until 20.1 ns. Their LO reactance is near
+2 kohm, so the switch stopped most of their swing, and at release r jumped by
+up to 60 mV as its LO stood. For the 8 ns that r took to return, R_G carried
+that step into the gate, and the gate means ended 7 to 10 mV off their
+target at tt. The bench raises the threshold of those 16 switches to 1.5 V, so
+they hold r and rg only while the rig's control still steps with the LO (the
+first 1.5 ns), and r and rg then settle through R_X and R_Y long before the
+gates are released.
+
+*Release step of the gates.* While the rig's switch holds a gate, it pulls
+the LO square toward its target by about a tenth of the swing each half
+period, and it opens at 20.06 ns at one phase of that droop. The gate means
+then stood +8.1 or -8.4 mV from their target for I and +2.3 or -2.1 mV for Q
+at tt, as each gate's LO stood. The step depends on the LO phase at release
+and on the gate waveform, not on the target, so the short run measures it
+and the main run's target is the zero less the step. At tt and ff_cold
+nominal, in the development copy on ae98b47, every gate mean then sat within
+0.7 mV of its zero between 40 and 90 ns.
+
+*RF moves the DC.* With the -40 dBm tone running from t = 0 (run on 712a031,
+``signoff sim studies/offset.toml mismatch_checks --corner tt,ss_cold
+--samples 3 -j 2``, figures read from its raw files over 40 to 90 ns), the
+window DC differed from that of the same sample without RF by -0.54 to
+-0.56 mV on I and -6.34 to -6.53 mV on Q at tt (three samples), and by -3.09
+and -3.12 mV on I and +2.11 and +2.13 mV on Q at ss_cold (two samples). The
+difference builds over the first 15 ns of the tone and then holds, and it is
+the same on every sample, so it is systematic and not mismatch. Its cause is
+not isolated. The offset row is defined without RF, so the main run now
+holds RF off until 40 ns and takes the offset before it. The nominal Q
+offset at tt is +0.23 mV this way, against -6.2 mV under the tone.
+
+*40 MHz IF.* A 25 ns window holds 60.5 LO periods at 2.42 GHz and 61.5 RF
+periods at 2.46 GHz, so neither tone is coherent in it, and the post step
+refused the record. A 40 MHz IF needs the 50 ns window of 20 MHz and saves
+nothing, so the bench stays at 20 MHz.
+
+*Step ceiling.* In the same study run the main transient at a 4 ps ceiling
+moved the offsets by at most 0.10 mV and the I/Q gain by at most 0.003 dB
+against 2 ps, at tt (three samples) and ss_cold (two samples), about 0.004 and
+0.03 of their spreads. The main run uses 4 ps.
+
+*False vctl at the short run's operating point.* In sample 4 of 20 at tt the
+short run's operating point put vctl at -0.19 V and vb_mix at 0.650 V, so
+every R_G was off (3 pS where the other samples read about 7 nS) and no gate
+had a zero within reach (``signoff sim signoff/farlow.toml mismatch --corner
+tt --samples 20 -j 2`` on ae98b47). vctl is the drain of a diode fed with
+nanoamperes, and at the operating point the rig's settle switches tie every
+rg to vctl plus or minus its LO step through 5 kohm, so a few tens of
+nanoamperes of imbalance between the eight R_Y carry it to a false level. A
+second pass of DC points about each gate's own zero did not help, and neither
+did a nodeset of 1.2 V on vctl, both tried by hand on that sample's deck. The
+bench refuses the sample, so the three rows have no figure at tt. The remedy
+belongs in the rig: the rg holds should not reference vctl at the operating
+point.
+
+*Gate start against the transient.* In the 19 measured samples at tt, the
+eight gates of a sample read 4.2 to 4.8 mV above the zero of their mean
+current in the transient, alike within 0.35 mV (standard deviation, at most
+0.87 mV from the sample's common level), with gate_start_mv at most 5.55 mV.
+The 16-phase DC sum therefore places every gate about 4.6 mV above its
+transient zero, and the part that differs between the gates of a channel,
+which is what moves the offset, stays under 1 mV. At ss_cold the common part
+was 2.5 to 7.1 mV and the spread within a sample up to 3.4 mV, because vb_mix
+still settles there over the first 50 ns (next note). gate_start_mv is above
+the 3 mV aim at every corner, and the row stays open.
+
+*Slow settling at ss_cold.* At ss_cold the differential DC of one sample
+still moved by 2.3 mV between 22 and 38 ns, and its I gain moved by 0.106 dB
+between the two halves of the gain window, so the post step refused it (sample
+17 of 20 in ``signoff sim signoff/farlow.toml mismatch --corner ss_cold
+--samples 20 -j 2`` on ae98b47). vb_mix and the gates relax there for about
+50 ns after the rig's start, whose r and rg levels are the shares read at tt.
+A start with r, rg and vb_mix at each sample's own running levels is the fix.
+An operating point forced to the node levels at the LO's starting phase was
+tried in the development copy, but it sampled the gates in the middle of
+their edge, since the buffers delay the LO by about half a period, and it was
+not finished.
