@@ -629,22 +629,26 @@ short run's operating point put vctl at -0.19 V and vb_mix at 0.650 V, so
 every R_G was off (3 pS where the other samples read about 7 nS) and no gate
 had a zero within reach (``signoff sim signoff/farlow.toml mismatch --corner
 tt --samples 20 -j 2`` on ae98b47). vctl is the drain of a diode fed with
-nanoamperes, and at the operating point the rig's settle switches tie every
-rg to vctl plus or minus its LO step through 5 kohm, so a few tens of
-nanoamperes of imbalance between the eight R_Y carry it to a false level. A
-second pass of DC points about each gate's own zero did not help, and neither
-did a nodeset of 1.2 V on vctl, both tried by hand on that sample's deck. The
-bench refuses the sample, so the three rows have no figure at tt. The remedy
-belongs in the rig: the rg holds should not reference vctl at the operating
-point.
+nanoamperes, and at that operating point the rig's settle switches tie every
+rg to vctl plus or minus its LO step through 5 kohm. A small imbalance between
+the eight R_Y currents can then carry vctl to a false level, which is the
+likely cause but was not checked further. A second pass of DC points about
+each gate's own zero did not help, and neither did a nodeset of 1.2 V on vctl,
+both tried by hand on that sample's deck. The bench refuses the sample, so
+the three rows have no figure at tt. The remedy belongs in the rig, whose rg
+holds should not reference vctl at the operating point.
 
 *Gate start against the transient.* In the 19 measured samples at tt, the
 eight gates of a sample read 4.2 to 4.8 mV above the zero of their mean
 current in the transient, alike within 0.35 mV (standard deviation, at most
 0.87 mV from the sample's common level), with gate_start_mv at most 5.55 mV.
-The 16-phase DC sum therefore places every gate about 4.6 mV above its
-transient zero, and the part that differs between the gates of a channel,
-which is what moves the offset, stays under 1 mV. At ss_cold the common part
+The 16-phase DC sum and the transient therefore disagree by about 4.6 mV of
+gate, alike for every gate, and the part that differs between the gates of a
+channel, which is what moves the offset, stays under 1 mV. The cause is not
+isolated. The gate edges falling between the 16 phases is the likely one. A
+zero placed from the short run's own mean current instead, tried in the
+development copy at tt, put gates 10 to 33 mV off, because r and rg still
+settle in that run. At ss_cold the common part
 was 2.5 to 7.1 mV and the spread within a sample up to 3.4 mV, because vb_mix
 still settles there over the first 50 ns (next note). gate_start_mv is above
 the 3 mV aim at every corner, and the row stays open.
@@ -660,3 +664,55 @@ An operating point forced to the node levels at the LO's starting phase was
 tried in the development copy, but it sampled the gates in the middle of
 their edge, since the buffers delay the LO by about half a period, and it was
 not finished.
+
+*Mean of the Q offset.* The CI run on 898fb56 put the Q samples' mean at
+-19.1 mV at tt against -2.3 mV for I. With the bench above, the nominal Q
+offset without RF is +0.23 mV at tt, against -6.2 mV under the tone, so part
+of that mean was the tone's systematic shift, which the old bench carried into
+its LO-alone window 5 ns after RF stopped. The 20 samples below still give a Q
+mean of -11.4 mV at tt and -12.6 mV at ff_cold, with I near -1.5 mV at both.
+The two corners share their seeds, so the two means are one draw seen twice,
+and -11.4 mV is 1.6 standard errors (30.3 mV over the root of 19) from zero.
+The remaining mean is therefore consistent with the draw of these seeds. A
+second seed set and the run with the I and Q LO phases swapped
+(bench/mismatch_swapped.sp) were not run.
+
+The three corners were run once each on ae98b47, with ``signoff sim
+signoff/farlow.toml mismatch --corner C --samples 20 -j 2``, and are listed in
+the following table. Each figure is the mean and the mean less and plus
+3 sigma (sample deviation) of the samples that gave figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples measured
+     - iq_gain_db, mean (-3 to +3 sigma)
+     - offset_i_mv
+     - offset_q_mv
+     - CPU a sample
+   * - tt
+     - 19 of 20 (false vctl)
+     - 0.013 (-0.38 to 0.40)
+     - -1.2 (-75.7 to 73.3)
+     - -11.4 (-102.4 to 79.6)
+     - 1.46 min
+   * - ss_cold
+     - 19 of 20 (gain unsettled)
+     - 0.013 (-0.62 to 0.64)
+     - 1.7 (-46.2 to 49.6)
+     - -5.5 (-62.5 to 51.5)
+     - 1.77 min
+   * - ff_cold
+     - 20 of 20
+     - 0.014 (-0.31 to 0.34)
+     - -1.6 (-77.0 to 73.8)
+     - -12.6 (-106.1 to 80.9)
+     - 1.62 min
+
+The CPU column is the ngspice process time of the measured samples, read
+every 5 s while the runs shared the machine with other work. The last CI run
+took about 4 minutes a sample at tt and 8 to 10 at ss_cold. Because one sample
+at tt and one at ss_cold gave no figure, signoff judges none of the three rows
+at those corners. At ff_cold iq_gain_mismatch and offset_i are met and
+offset_q is missed by 6 mV.
