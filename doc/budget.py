@@ -52,8 +52,9 @@ def poly_sigma(body, head, width, length):
     return np.hypot(body * POLY_BODY_SLOPE / np.sqrt(width * length), head * POLY_HEAD_SLOPE / np.sqrt(width))
 
 
-# Mixer device: four W=4, L=0.25 fingers, each its own instance in the drawn core
-MIXER_DEVICE_SIGMA = nfet_sigma(4, 0.25) / 2
+# Mixer device: eight W=4, L=0.25 fingers, each its own instance in the drawn core
+MIXER_FINGERS      = 8
+MIXER_DEVICE_SIGMA = nfet_sigma(4, 0.25) / np.sqrt(MIXER_FINGERS)
 
 
 class BudgetError(Exception):

@@ -97,7 +97,7 @@ def test_kit_mismatch_sigmas():
 def test_offset_split_of_a_known_run(run):
     module = load_budget()
     split, shift = module.offset_split(run / "sensitivity", run, "tt")
-    device = 4.5346e-3 / 2
+    device = 4.5346e-3 / np.sqrt(8)
     assert shift == pytest.approx(1e-3, rel=1e-6)
     assert split["I"]["parts"]["mixer devices"] == pytest.approx(np.sqrt(50) * device, rel=1e-3)
     assert split["I"]["parts"]["gate means"] == pytest.approx(np.sqrt(50) * 1e-3, rel=1e-6)
