@@ -716,3 +716,23 @@ took about 4 minutes a sample at tt and 8 to 10 at ss_cold. Because one sample
 at tt and one at ss_cold gave no figure, signoff judges none of the three rows
 at those corners. At ff_cold iq_gain_mismatch and offset_i are met and
 offset_q is missed by 6 mV.
+
+*Offset split.* The offset sensitivity study (``signoff sim studies/offset.toml
+offset_sensitivity --samples 0 -j 2`` on d05da80) steps one instance of each
+part at the nominal draw, and doc/budget.py --offset-only turns its steps and
+the samples above into doc/offset_budget.rst. One volt of gate shift moves the
+output by 6.4 to 6.6 V/V at tt, 4.7 at ss_cold and 6.9 at ff_cold, and every
+mixer device is eight W=4, L=0.25 fingers of 1.6 mV threshold sigma together.
+The mixer devices give 15 to 22 mV of the sigma, 56 to 67% of the predicted
+variance at every corner. The bleeders' degeneration resistors (R7 and R8 of
+cm_loop, W=5.73, L=2.06) come next at tt and ff_cold with 12 mV, because the
+kit draws each resistor's contact head (59 ohm, 2.6% sigma) once and the
+offset moves 5 mV for each ohm there. The gate means give 6.6 mV at tt and
+10 to 12 mV at the cold corners, and the bleeder and sink thresholds, the sink
+resistors and R_L 0.6 to 4.6 mV each. The root sum is within 18% of the
+measured sigma at every corner and channel. By the same arithmetic, not
+simulated, four parallel segments of four times the length in each bleeder
+resistor would cut that part to about 2 mV and the tt sigma to about 22 mV,
+and doubling the mixer device area would cut the devices' part to 15 mV at
+tt, which the 10 mA supply does not allow with today's LO buffers. Reaching
+22 mV a channel at ff_cold needs both.
