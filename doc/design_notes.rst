@@ -729,7 +729,7 @@ cm_loop, W=5.73, L=2.06) come next at tt and ff_cold with 12 mV, because the
 kit draws each resistor's contact head (59 ohm, 2.6% sigma) once and the
 offset moves 5 mV for each ohm there. The gate means give 6.6 mV at tt and
 10 to 12 mV at the cold corners, and the bleeder and sink thresholds, the sink
-resistors and R_L 0.6 to 4.6 mV each. The root sum is within 18% of the
+resistors and R_L 0.6 to 4.6 mV each. The root sum is within 20% of the
 measured sigma at every corner and channel. By the same arithmetic, not
 simulated, four parallel segments of four times the length in each bleeder
 resistor would cut that part to about 2 mV and the tt sigma to about 22 mV,
