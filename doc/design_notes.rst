@@ -572,7 +572,8 @@ nodes also saved.
 
 *Transient fallback at ss_cold.* At ss_cold the operating point of every DC
 sweep failed Newton, gmin and source stepping and fell back to ngspice's
-transient operating point (run on ab792d9). That state was false: vctl sat
+transient operating point (the bench on ab792d9, and a hand run of a copy of
+its ss_cold deck that printed vb_mix and vctl). That state was false: vctl sat
 at -0.54 V at two of the phases, one gate's conductance read 0.64 mS, and
 another gate's current fell as its voltage rose, so the bench stopped. The
 forced r and rg nodes push a current through R_X and R_Y that cancels only
