@@ -551,6 +551,191 @@ model's gain fell to 5.8 dB, so the fault is aimed at model_fit, the fit and
 the model's own run without the transistors, where the common mode is
 measured at every corner (0.81 V at ff_hot, 0.55 to 0.57 V elsewhere).
 
+5 Mismatch and offset
+=====================
+
+The mismatch bench (bench/mismatch.sp) runs each sample in three steps. A
+24 ns run without RF reads every gate, r and rg at 16 phases of the last LO
+period, and each gate's release step. Three DC points a phase (-4, 0 and
++4 mV about vb_mix) give each gate's mean bias-path current, and the parabola
+through them gives the gate's zero. One main run then starts every gate at its
+zero, runs the LO alone until 40 ns and RF from 40 ns. The offsets are the DC
+of 36 LO periods from 25 ns, and the I/Q gain is taken over one IF period from
+60 ns. The post step also divides each gate's mean bias-path current over the
+offset window by its DC conductance, which places the gate against the zero of
+its current in the transient itself (gate_start_mv). The failures below were
+met while the bench was rebuilt. Figures are from the schematic blocks with
+the extracted core. Each note names its run, and a development copy is
+bench/mismatch.sp at the commit named with the gate, r, rg, vb_mix and vctl
+nodes also saved.
+
+*Transient fallback at ss_cold.* At ss_cold the operating point of every DC
+sweep failed Newton, gmin and source stepping and fell back to ngspice's
+transient operating point (the bench on ab792d9, and a hand run of a copy of
+its ss_cold deck that printed vb_mix and vctl). That state was false: vctl sat
+at -0.54 V at two of the phases, one gate's conductance read 0.64 mS, and
+another gate's current fell as its voltage rose, so the bench stopped. The
+forced r and rg nodes push a current through R_X and R_Y that cancels only
+over the whole LO period, and at a single phase it dragged vctl, the replica
+level in bias_gen, off its running value. The DC points now hold vb_mix and
+vctl at their means from the short run, and gmin stays at the transient's
+1e-12 rather than 1e-16. Every DC point then converged without the fallback
+at tt, ss_cold and ff_cold (nominal runs of the development copy).
+
+*r and rg pinned by the rig.* The rig's settle switches held r and rg at
+vb_mix and vctl through 5 kohm until 20.1 ns. Their LO reactance is near
+2 kohm, so the switch stopped most of their swing, and at release r jumped by
+up to 60 mV as its LO stood. For the 8 ns that r took to return, R_G carried
+that step into the gate, and the gate means ended 7 to 10 mV off their
+target at tt. The bench raises the threshold of those 16 switches to 1.5 V, so
+they hold r and rg only while the rig's control still steps with the LO (the
+first 1.5 ns), and r and rg then settle through R_X and R_Y long before the
+gates are released.
+
+*Release step of the gates.* While the rig's switch holds a gate, it pulls
+the LO square toward its target by about a tenth of the swing each half
+period, and it opens at 20.06 ns at one phase of that droop. The gate means
+then stood +8.1 or -8.4 mV from their target for I and +2.3 or -2.1 mV for Q
+at tt, as each gate's LO stood. The step depends on the LO phase at release
+and on the gate waveform, not on the target, so the short run measures it
+and the main run's target is the zero less the step. At tt and ff_cold
+nominal, in the development copy on ae98b47, every gate mean then sat within
+0.7 mV of its zero between 40 and 90 ns.
+
+*RF moves the DC.* With the -40 dBm tone running from t = 0 (run on 712a031,
+``signoff sim studies/offset.toml mismatch_checks --corner tt,ss_cold
+--samples 3 -j 2``, figures read from its raw files over 40 to 90 ns), the
+window DC differed from that of the same sample without RF by -0.54 to
+-0.56 mV on I and -6.34 to -6.53 mV on Q at tt (three samples), and by -3.09
+and -3.12 mV on I and +2.11 and +2.13 mV on Q at ss_cold (two samples). The
+difference builds over the first 15 ns of the tone and then holds, and it is
+the same on every sample, so it is systematic and not mismatch. Its cause is
+not isolated. The offset row is defined without RF, so the main run now
+holds RF off until 40 ns and takes the offset before it. The nominal Q
+offset at tt is +0.23 mV this way, against -6.2 mV under the tone.
+
+*40 MHz IF.* A 25 ns window holds 60.5 LO periods at 2.42 GHz and 61.5 RF
+periods at 2.46 GHz, so neither tone is coherent in it, and the post step
+refused the record. A 40 MHz IF needs the 50 ns window of 20 MHz and saves
+nothing, so the bench stays at 20 MHz.
+
+*Step ceiling.* In the same study run the main transient at a 4 ps ceiling
+moved the offsets by at most 0.10 mV and the I/Q gain by at most 0.003 dB
+against 2 ps, at tt (three samples) and ss_cold (two samples), about 0.004 and
+0.03 of their spreads. The main run uses 4 ps.
+
+*False vctl at the short run's operating point.* In sample 4 of 20 at tt the
+short run's operating point put vctl at -0.19 V and vb_mix at 0.650 V, so
+every R_G was off (3 pS where the other samples read about 7 nS) and no gate
+had a zero within reach (``signoff sim signoff/farlow.toml mismatch --corner
+tt --samples 20 -j 2`` on ae98b47). vctl is the drain of a diode fed with
+nanoamperes, and at that operating point the rig's settle switches tie every
+rg to vctl plus or minus its LO step through 5 kohm. A small imbalance between
+the eight R_Y currents can then carry vctl to a false level, which is the
+likely cause but was not checked further. A second pass of DC points about
+each gate's own zero did not help, and neither did a nodeset of 1.2 V on vctl,
+both tried by hand on that sample's deck. The bench refuses the sample, so
+the three rows have no figure at tt. The remedy belongs in the rig, whose rg
+holds should not reference vctl at the operating point.
+
+*Gate start against the transient.* In the 19 measured samples at tt, the
+eight gates of a sample read 4.2 to 4.8 mV above the zero of their mean
+current in the transient, alike within 0.35 mV (standard deviation, at most
+0.87 mV from the sample's common level), with gate_start_mv at most 5.55 mV.
+The 16-phase DC sum and the transient therefore disagree by about 4.6 mV of
+gate, alike for every gate, and the part that differs between the gates of a
+channel, which is what moves the offset, stays under 1 mV. The cause is not
+isolated. The gate edges falling between the 16 phases is the likely one. A
+zero placed from the short run's own mean current instead, tried in the
+development copy at tt, put gates 10 to 33 mV off, because r and rg still
+settle in that run. At ss_cold the common part
+was 2.5 to 7.1 mV and the spread within a sample up to 3.4 mV, because vb_mix
+still settles there over the first 50 ns (next note). gate_start_mv is above
+the 3 mV aim at every corner, and the row stays open.
+
+*Slow settling at ss_cold.* At ss_cold the differential DC of one sample
+still moved by 2.3 mV between 22 and 38 ns, and its I gain moved by 0.106 dB
+between the two halves of the gain window, so the post step refused it (sample
+17 of 20 in ``signoff sim signoff/farlow.toml mismatch --corner ss_cold
+--samples 20 -j 2`` on ae98b47). vb_mix and the gates relax there for about
+50 ns after the rig's start, whose r and rg levels are the shares read at tt.
+A start with r, rg and vb_mix at each sample's own running levels is the fix.
+An operating point forced to the node levels at the LO's starting phase was
+tried in the development copy, but it sampled the gates in the middle of
+their edge, since the buffers delay the LO by about half a period, and it was
+not finished.
+
+*Mean of the Q offset.* The CI run on 898fb56 put the Q samples' mean at
+-19.1 mV at tt against -2.3 mV for I. With the bench above, the nominal Q
+offset without RF is +0.23 mV at tt, against -6.2 mV under the tone, so part
+of that mean was the tone's systematic shift, which the old bench carried into
+its LO-alone window 5 ns after RF stopped. The 20 samples below still give a Q
+mean of -11.4 mV at tt and -12.6 mV at ff_cold, with I near -1.5 mV at both.
+The two corners share their seeds, so the two means are one draw seen twice,
+and -11.4 mV is 1.6 standard errors (30.3 mV over the root of 19) from zero.
+The remaining mean is therefore consistent with the draw of these seeds. A
+second seed set and the run with the I and Q LO phases swapped
+(bench/mismatch_swapped.sp) were not run.
+
+The three corners were run once each on ae98b47, with ``signoff sim
+signoff/farlow.toml mismatch --corner C --samples 20 -j 2``, and are listed in
+the following table. Each figure is the mean and the mean less and plus
+3 sigma (sample deviation) of the samples that gave figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples measured
+     - iq_gain_db, mean (-3 to +3 sigma)
+     - offset_i_mv
+     - offset_q_mv
+     - CPU a sample
+   * - tt
+     - 19 of 20 (false vctl)
+     - 0.013 (-0.38 to 0.40)
+     - -1.2 (-75.7 to 73.3)
+     - -11.4 (-102.4 to 79.6)
+     - 1.46 min
+   * - ss_cold
+     - 19 of 20 (gain unsettled)
+     - 0.013 (-0.62 to 0.64)
+     - 1.7 (-46.2 to 49.6)
+     - -5.5 (-62.5 to 51.5)
+     - 1.77 min
+   * - ff_cold
+     - 20 of 20
+     - 0.014 (-0.31 to 0.34)
+     - -1.6 (-77.0 to 73.8)
+     - -12.6 (-106.1 to 80.9)
+     - 1.62 min
+
+The CPU column is the ngspice process time of the measured samples, read
+every 5 s while the runs shared the machine with other work. The last CI run
+took about 4 minutes a sample at tt and 8 to 10 at ss_cold. Because one sample
+at tt and one at ss_cold gave no figure, signoff judges none of the three rows
+at those corners. At ff_cold iq_gain_mismatch and offset_i are met and
+offset_q is missed by 6 mV.
+
+*Offset split.* The offset sensitivity study (``signoff sim studies/offset.toml
+offset_sensitivity --samples 0 -j 2`` on d05da80) steps one instance of each
+part at the nominal draw, and doc/budget.py --offset-only turns its steps and
+the samples above into doc/offset_budget.rst. One volt of gate shift moves the
+output by 6.4 to 6.6 V/V at tt, 4.7 at ss_cold and 6.9 at ff_cold, and every
+mixer device is eight W=4, L=0.25 fingers of 1.6 mV threshold sigma together.
+The mixer devices give 15 to 22 mV of the sigma, 56 to 67% of the predicted
+variance at every corner. The bleeders' degeneration resistors (R7 and R8 of
+cm_loop, W=5.73, L=2.06) come next at tt and ff_cold with 12 mV, because the
+kit draws each resistor's contact head (59 ohm, 2.6% sigma) once and the
+offset moves 5 mV for each ohm there. The gate means give 6.6 mV at tt and
+10 to 12 mV at the cold corners, and the bleeder and sink thresholds, the sink
+resistors and R_L 0.6 to 4.6 mV each. The root sum is within 20% of the
+measured sigma at every corner and channel. By the same arithmetic, not
+simulated, four parallel segments of four times the length in each bleeder
+resistor would cut that part to about 2 mV and the tt sigma to about 22 mV,
+and doubling the mixer device area would cut the devices' part to 15 mV at
+tt, which the 10 mA supply does not allow with today's LO buffers. Reaching
+22 mV a channel at ff_cold needs both.
 
 6 LO buffers, common mode and crossings
 =======================================
