@@ -1,6 +1,6 @@
 * gate_bias  mean bias-path current of one gate with its LO running
 * ==============================================================================
-* gate_bias.sp  gate mean shift and R_G of one gate coupler, LO running
+* gate_bias.sp  gate mean shift and R_G of one gate coupler
 * ==============================================================================
 
 .include fixtures.spice
@@ -10,6 +10,7 @@
 * ------------------------------------------------------------------------------
 .param gate_share = 0.24
 .param offset = 0
+.param rf_emf = 0
 
 v_supply vdd      0 {vdd}
 v_enable en_src   0 {vdd}
@@ -25,7 +26,10 @@ xlo_b    lo_b lo_source delay=0 start=1
 * output common mode, so the gate capacitance follows the LO as in the core.
 * The second coupler takes the complementary LO, as its partner in the core
 * does, so that the LO steps at the start cancel on vctl.
-v_rf     rf 0 0
+xlna     rf emf lna_model
+v_rf     emf 0 sin(0 {rf_emf} {rf_frequency})
+* the two other pair A couplers of the channel and the rf route
+c_others rf 0 200f
 xdut     lo rf vb_mix g vdd 0 vctl tie en_b gate_coupler
 v_drain  drain 0 0.55
 xunit1   drain g 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
@@ -54,33 +58,59 @@ xsettle_b g_b lo_b vb_mix 0 settle gate_settle swing={gate_share*vdd/2}
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* The window holds 96 LO periods, after the bootstrap dividers have settled
-* (R_X and R_Y times their plates, under 10 ns). The path current is that of
-* MR and the open tie switch from g toward r, plus the power-down leakage.
-* ngspice gives a MOS [id] without the sign of a reversed channel, so the sign
-* is taken from v(g) - v(r).
+* Each case steps the gate mean about vb_mix and reads the mean path current at
+* each step. The path current is that of MR and the open tie switch from g
+* toward r, plus the power-down leakage. The window without RF holds 48 LO
+* periods, and the window with the -18 dBm tone one whole IF period, because
+* the residual LO across R_G mixes with the tone. ngspice gives a MOS [id]
+* without the sign of a reversed channel, so the sign is taken from
+* v(g) - v(r). The free gate's mean settles about 12 mV under its start
+* target, because its swing about the mean is not symmetric, so the steps run
+* from 0 to 24 mV to bracket the zero.
 .control
 set num_threads=1
-let window_start = 100n - 96 * lo_period
+let quiet_start = 50n - 48 * lo_period
+let tone_start  = 30n
+let tone_emf    = sqrt(8 * 50 * 1e-3 * 10^(-18 / 10))
 let count = 0
-foreach step -15m 0 15m 30m
-  alterparam offset = $step
-  reset
-  save v(g) v(vb_mix) v(xdut.r) @m.xdut.xmr.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmt.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmd1.msky130_fd_pr__nfet_01v8[id]
-  tran 2p 100n
-  let across = v(g) - v(xdut.r)
-  let direction = across / (abs(across) + 1e-9)
-  let path = (@m.xdut.xmr.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmt.msky130_fd_pr__nfet_01v8[id]) * direction + @m.xdut.xmd1.msky130_fd_pr__nfet_01v8[id]
-  let level = v(g) - v(vb_mix)
-  meas tran offset_mean avg level from=$&window_start to=100n
-  meas tran current_mean avg path from=$&window_start to=100n
-  let count = count + 1
-  let offset_mv = offset_mean * 1e3
-  let current_pa = current_mean * 1e12
-  print offset_mv
-  print current_pa
+foreach tone 0 1
+  let emf = $tone * tone_emf
+  alterparam rf_emf = $&emf
+  let run_end = 50n
+  let window_start = quiet_start
+  if $tone eq 1
+    let run_end = 80n
+    let window_start = tone_start
+  end
+  foreach step 0 12m 24m
+    alterparam offset = $step
+    reset
+    save v(g) v(vb_mix) v(xdut.r) v(rf) @m.xdut.xmr.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmt.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmd1.msky130_fd_pr__nfet_01v8[id]
+    tran 5p $&run_end
+    let across = v(g) - v(xdut.r)
+    let direction = across / (abs(across) + 1e-9)
+    let path = (@m.xdut.xmr.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmt.msky130_fd_pr__nfet_01v8[id]) * direction + @m.xdut.xmd1.msky130_fd_pr__nfet_01v8[id]
+    let level = v(g) - v(vb_mix)
+    meas tran offset_mean avg level from=$&window_start to=$&run_end
+    meas tran current_mean avg path from=$&window_start to=$&run_end
+    let count = count + 1
+    if $tone eq 0
+      let offset_mv = offset_mean * 1e3
+      let current_pa = current_mean * 1e12
+      print offset_mv
+      print current_pa
+    else
+      meas tran rf_rms rms v(rf) from=$&window_start to=$&run_end
+      let rf_offset_mv = offset_mean * 1e3
+      let rf_current_pa = current_mean * 1e12
+      let rf_amplitude_mv = rf_rms * sqrt(2) * 1e3
+      print rf_offset_mv
+      print rf_current_pa
+      print rf_amplitude_mv
+    end
+  end
 end
-if count < 4
+if count < 6
   echo "error: the offset steps did not all run"
   quit 1
 end

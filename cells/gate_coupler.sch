@@ -57,11 +57,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 920 160 0 0 {name=C_G model=cap_mim_m3_1 W=2 L
 C {devices/lab_pin.sym} 920 130 0 1 {name=l108 lab=rg}
 C {devices/lab_pin.sym} 920 190 0 1 {name=l109 lab=lo}
 T {LO share of MR's gate, n times r's so that MR's current does not follow the LO} 980 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 160 0 0 {name=C_GD model=cap_mim_m3_1 W=2.84 L=2.84 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 160 0 0 {name=C_GD model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 130 0 1 {name=l110 lab=rg}
 C {devices/lab_pin.sym} 1260 190 0 1 {name=l111 lab=vss}
-T {rg swings about 1.2 times r, trimmed together
-with C_BD on the gate_bias bench} 1320 200 0 0 0.15 0.15 {}
+T {rg's LO share about 1.2 times r's, trimmed
+together with C_BD and C_RG on the gate_bias bench} 1320 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 160 0 0 {name=R_Y W=0.35 L=197.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 130 0 1 {name=l112 lab=vctl}
 C {devices/lab_pin.sym} 1600 190 0 1 {name=l113 lab=rg}
@@ -96,3 +96,12 @@ C {devices/lab_pin.sym} 1240 420 0 0 {name=l131 lab=en_b}
 C {devices/lab_pin.sym} 1280 450 0 1 {name=l132 lab=vss}
 C {devices/lab_pin.sym} 1280 420 0 1 {name=l133 lab=vss}
 T {stacked so the off leakage stays in fA} 1320 460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -300 0 0 {name=C_RG model=cap_mim_m3_1 W=1.9 L=1.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -330 0 1 {name=l134 lab=rg}
+C {devices/lab_pin.sym} 1260 -270 0 1 {name=l135 lab=rf}
+T {RF share of MR's gate, n/2 of the gate's, so that MR's
+gate sits at the midpoint of g and r for the RF and its
+current is odd in the RF across it (sinh in weak
+inversion). A tone then moves no gate mean. Pair B
+takes rf on vss, so this is its dummy and its rg
+keeps pair A's LO share}  1320 -330 0 0 0.15 0.15 {}
