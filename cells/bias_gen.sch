@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 1580 940 0 0 {name=l109 lab=en_b}
 C {devices/lab_pin.sym} 1620 970 0 1 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 1620 940 0 1 {name=l111 lab=vss}
 T {vb_mix to vss in power-down} 1660 980 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 1200 0 0 {name=M25 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1200 0 0 {name=M25 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 1170 0 1 {name=l112 lab=vdd}
 C {devices/lab_pin.sym} -120 1200 0 0 {name=l113 lab=vbp}
 C {devices/lab_pin.sym} -80 1230 0 1 {name=l114 lab=vctl}
@@ -224,15 +224,17 @@ C {devices/lab_pin.sym} 1580 1200 0 0 {name=l131 lab=vbp}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l132 lab=vctl}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l133 lab=vdd}
 T {about 1.5 uA into M26 during the tie, so vctl starts in ns a little above its level} 1660 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -100 1460 0 0 {name=R7 W=0.35 L=989 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -100 1430 0 1 {name=l134 lab=en}
-C {devices/lab_pin.sym} -100 1490 0 1 {name=l135 lab=delay}
-C {devices/lab_pin.sym} -120 1460 0 0 {name=l136 lab=vss}
-T {1 Mohm} -40 1500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1460 0 0 {name=C4 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1460 0 0 {name=M39 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 1430 0 1 {name=l134 lab=vdd}
+C {devices/lab_pin.sym} -120 1460 0 0 {name=l136 lab=vbp}
+C {devices/lab_pin.sym} -80 1490 0 1 {name=l135 lab=delay}
+C {devices/lab_pin.sym} -80 1460 0 1 {name=l175 lab=vdd}
+T {timer current, about 50 nA at tt from the beta
+multiplier, so the pulse starts once the bias runs} -40 1500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1460 0 0 {name=C4 model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 1430 0 1 {name=l137 lab=delay}
 C {devices/lab_pin.sym} 240 1490 0 1 {name=l138 lab=vss}
-T {2 pF, tie held about 1.4 us} 300 1500 0 0 0.15 0.15 {}
+T {83 fF, tie held about 1.5 us after the ramp} 300 1500 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 580 1460 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1430 0 1 {name=l139 lab=delay}
 C {devices/lab_pin.sym} 560 1460 0 0 {name=l140 lab=en_b}
@@ -287,3 +289,24 @@ C {devices/lab_pin.sym} 1240 1720 0 0 {name=l172 lab=tie_x}
 C {devices/lab_pin.sym} 1280 1750 0 1 {name=l173 lab=vss}
 C {devices/lab_pin.sym} 1280 1720 0 1 {name=l174 lab=vss}
 T {inverter} 1320 1760 0 0 0.15 0.15 {}
+T {Ramp reset} -100 1900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 2000 0 0 {name=C5 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -100 1970 0 1 {name=l176 lab=vdd}
+C {devices/lab_pin.sym} -100 2030 0 1 {name=l177 lab=rising}
+T {1.9 pF from vdd: a 100 us ramp to 1.8 V
+still drives 35 nA into the diode} -40 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 2000 0 0 {name=M40 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 1970 0 1 {name=l178 lab=rising}
+C {devices/lab_pin.sym} 220 2000 0 0 {name=l179 lab=rising}
+C {devices/lab_pin.sym} 260 2030 0 1 {name=l180 lab=vss}
+C {devices/lab_pin.sym} 260 2000 0 1 {name=l181 lab=vss}
+T {diode, takes the ramp current} 300 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 2000 0 0 {name=M41 L=1 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1970 0 1 {name=l182 lab=delay}
+C {devices/lab_pin.sym} 560 2000 0 0 {name=l183 lab=rising}
+C {devices/lab_pin.sym} 600 2030 0 1 {name=l184 lab=vss}
+C {devices/lab_pin.sym} 600 2000 0 1 {name=l185 lab=vss}
+T {4 times the ramp current out of the timer, over
+twice M39's current at the slowest ramp, so the
+timer stays reset while vdd rises. After the ramp
+the diode decays in a few us and the timer runs} 640 2040 0 0 0.15 0.15 {}

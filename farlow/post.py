@@ -18,14 +18,17 @@ from .tone import IF_HZ, LO_HZ, RF_HZ, WINDOW_S, MeasurementError
 
 NS = 1e-9
 
-CONVERSION_START  = 40 * NS
-MISMATCH_START    = 40 * NS
-MISMATCH_OFFSET   = 95 * NS
-COMPRESSION_FIRST = 40 * NS
-COMPRESSION_STEP  = 55 * NS
-STARTUP_ENABLE    = 18e-6
-STARTUP_LO_PERIOD = 20 / LO_HZ
-GATE_TOLERANCE    = 10e-3
+CONVERSION_START   = 40 * NS
+MISMATCH_START     = 40 * NS
+MISMATCH_OFFSET    = 95 * NS
+COMPRESSION_FIRST  = 40 * NS
+COMPRESSION_STEP   = 55 * NS
+STARTUP_RAMP       = 0.0
+STARTUP_RAMP_CHECK = 9e-6
+STARTUP_ENABLE     = 14e-6
+STARTUP_END        = 18.5e-6
+STARTUP_PERIODS    = 24
+GATE_TOLERANCE     = 10e-3
 
 # one gate of pair A and one of pair B
 GATES             = ("v(xdut.gia1)", "v(xdut.gib1)")
@@ -195,23 +198,41 @@ def gate_bias_bench(folder):
     if not log.is_file():
         raise MeasurementError(f"{log}: no run log")
     text = log.read_text(errors="replace")
-    offsets = gate_bias.printed_series(text, "offset_mv")
-    currents = gate_bias.printed_series(text, "current_pa")
-    if offsets.size < 3:
-        raise MeasurementError(f"the run log holds {offsets.size} offset steps, fewer than three")
-    shift_mv, resistance = gate_bias.balance(offsets, currents)
-    emit("gate_shift_mv", shift_mv)
-    emit("rg_mohm", resistance * 1e-3 / 1e-12 / 1e6)
+
+    # without RF, then with the -18 dBm tone
+    for prefix, figure in (("", "gate_shift_mv"), ("rf_", "gate_shift_rf_mv")):
+        offsets = gate_bias.printed_series(text, f"{prefix}offset_mv")
+        currents = gate_bias.printed_series(text, f"{prefix}current_pa")
+        if offsets.size < 3:
+            raise MeasurementError(f"the run log holds {offsets.size} {prefix}offset_mv steps, fewer than three")
+        shift_mv, resistance = gate_bias.balance(offsets, currents)
+        emit(figure, shift_mv)
+        if not prefix:
+            emit("rg_mohm", resistance * 1e-3 / 1e-12 / 1e6)
+
+    amplitudes = gate_bias.printed_series(text, "rf_amplitude_mv")
+    if amplitudes.size == 0:
+        raise MeasurementError("the run log gives no rf amplitude for the tone case")
+    emit("rf_amplitude_mv", amplitudes.mean())
 
 
 def startup(folder):
     plot = raw.read_plot(folder / "startup.raw", "tran")
-    gates = [name for name in plot.names if re.fullmatch(r"v\(xdut\.g[iq][ab][12]\)|xdut\.g[iq][ab][12]", name)]
+    gates = {name: plot[name] for name in plot.names
+             if re.fullmatch(r"v\(xdut\.g[iq][ab][12]\)|xdut\.g[iq][ab][12]", name)}
     if len(gates) != 8:
         raise MeasurementError(f"startup.raw holds {len(gates)} mixer gates, not 8")
-    times = [settle.settle_time(plot.scale, plot[name], STARTUP_ENABLE, STARTUP_LO_PERIOD, GATE_TOLERANCE)
-             for name in gates]
-    emit("gate_settle_us", max(times) * 1e6)
+    reference = plot[next(name for name in plot.names if name in ("v(xdut.vb_mix)", "xdut.vb_mix"))]
+    tie = plot[next(name for name in plot.names if name in ("v(xdut.tie)", "xdut.tie"))]
+
+    # the supply ramp with the LO held, then a rising en with the LO running
+    for event, check in ((STARTUP_RAMP, STARTUP_RAMP_CHECK), (STARTUP_ENABLE, STARTUP_END)):
+        settled, released, offset = settle.check_settled(plot.scale, gates, reference, tie, event, check,
+                                                         1 / LO_HZ, STARTUP_PERIODS, GATE_TOLERANCE,
+                                                         supply_volts() / 2)
+        emit("gate_settle_us", settled * 1e6)
+        emit("tie_release_us", released * 1e6)
+        emit("gate_offset_mv", offset * 1e3)
 
 
 BENCHES = {
