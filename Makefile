@@ -14,7 +14,7 @@ PYTHON_EXE ?= $(PYTHON)
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all setup netlists subckts layout layout-plot model test typical check crossings datasheet clean
+.PHONY: all setup netlists subckts layout layout-plot model test typical check crossings startup-records datasheet clean
 
 all: netlists subckts layout model
 
@@ -114,3 +114,21 @@ datasheet: setup
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Start-up records, outside CI
+# ------------------------------------------------------------------------------
+# The 100 us supply ramp with the LO running and the LO started 3 us after en,
+# at tt, one run at a time. A run that fails is logged and the other still runs.
+RECORD_BENCHES := startup_ramp startup_late_lo
+
+startup-records: setup all
+	@mkdir -p build/records
+	@rm -f build/records/summary.txt
+	@for bench in $(RECORD_BENCHES); do \
+	  log=build/records/$$bench.tt.log; \
+	  signoff sim records/farlow_records.toml $$bench --corner tt --samples 0 --out build/records/$$bench > $$log 2>&1; \
+	  echo "== $$bench tt exit $$?" >> build/records/summary.txt; \
+	  grep -E "^$$bench " $$log >> build/records/summary.txt; \
+	done
+	@cat build/records/summary.txt

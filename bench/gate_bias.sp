@@ -59,29 +59,37 @@ xsettle_b g_b lo_b vb_mix 0 settle gate_settle swing={gate_share*vdd/2}
 * Figures
 * ------------------------------------------------------------------------------
 * Each case steps the gate mean about vb_mix and reads the mean path current at
-* each step. The path current is that of MR and the open tie switch from g
-* toward r, plus the power-down leakage. The window without RF holds 48 LO
-* periods, and the window with the -18 dBm tone one whole IF period, because
-* the residual LO across R_G mixes with the tone. ngspice gives a MOS [id]
-* without the sign of a reversed channel, so the sign is taken from
-* v(g) - v(r). The free gate's mean settles about 12 mV under its start
-* target, because its swing about the mean is not symmetric, so the steps run
-* from 0 to 24 mV to bracket the zero.
+* each step: without RF, with the -18 dBm tone of the project row, and with a
+* -10 dBm tone near the P1dB, where the compression bench starts its gates at
+* vb_mix. The path current is that of MR and the open tie switch MT from g
+* toward r, plus the power-down leakage. MTP, held over 1 V off, is left out. The window without RF holds 48 LO periods,
+* and the window with a tone one whole IF period, because the residual LO
+* across R_G mixes with the tone. ngspice gives a MOS [id] without the sign of
+* a reversed channel, so the sign is taken from v(g) - v(r). The free gate's
+* mean settles about 12 mV under its start target, because its swing about the
+* mean is not symmetric, so the steps run from 0 to 24 mV to bracket the zero.
 .control
 set num_threads=1
 let quiet_start = 50n - 48 * lo_period
 let tone_start  = 30n
 let tone_emf    = sqrt(8 * 50 * 1e-3 * 10^(-18 / 10))
+let strong_emf  = sqrt(8 * 50 * 1e-3 * 10^(-10 / 10))
 let count = 0
-foreach tone 0 1
-  let emf = $tone * tone_emf
-  alterparam rf_emf = $&emf
+foreach tone 0 1 2
+  let emf = 0
   let run_end = 50n
   let window_start = quiet_start
   if $tone eq 1
+    let emf = tone_emf
+  end
+  if $tone eq 2
+    let emf = strong_emf
+  end
+  if $tone gt 0
     let run_end = 80n
     let window_start = tone_start
   end
+  alterparam rf_emf = $&emf
   foreach step 0 12m 24m
     alterparam offset = $step
     reset
@@ -99,7 +107,14 @@ foreach tone 0 1
       let current_pa = current_mean * 1e12
       print offset_mv
       print current_pa
-    else
+    end
+    if $tone eq 2
+      let strong_offset_mv = offset_mean * 1e3
+      let strong_current_pa = current_mean * 1e12
+      print strong_offset_mv
+      print strong_current_pa
+    end
+    if $tone eq 1
       meas tran rf_rms rms v(rf) from=$&window_start to=$&run_end
       let rf_offset_mv = offset_mean * 1e3
       let rf_current_pa = current_mean * 1e12
@@ -110,7 +125,7 @@ foreach tone 0 1
     end
   end
 end
-if count < 6
+if count < 9
   echo "error: the offset steps did not all run"
   quit 1
 end

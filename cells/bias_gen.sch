@@ -212,18 +212,6 @@ C {devices/lab_pin.sym} 900 1200 0 0 {name=l123 lab=en_b}
 C {devices/lab_pin.sym} 940 1230 0 1 {name=l124 lab=vss}
 C {devices/lab_pin.sym} 940 1200 0 1 {name=l125 lab=vss}
 T {vctl to vss in power-down} 980 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1200 0 0 {name=M37 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 1170 0 1 {name=l126 lab=vdd}
-C {devices/lab_pin.sym} 1240 1200 0 0 {name=l127 lab=tie_x}
-C {devices/lab_pin.sym} 1280 1230 0 1 {name=l128 lab=boost}
-C {devices/lab_pin.sym} 1280 1200 0 1 {name=l129 lab=vdd}
-T {boost on during the tie} 1320 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=M38 L=0.25 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1170 0 1 {name=l130 lab=boost}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l131 lab=vbp}
-C {devices/lab_pin.sym} 1620 1230 0 1 {name=l132 lab=vctl}
-C {devices/lab_pin.sym} 1620 1200 0 1 {name=l133 lab=vdd}
-T {about 1.5 uA into M26 during the tie, so vctl starts in ns a little above its level} 1660 1240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 1460 0 0 {name=M39 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 1430 0 1 {name=l134 lab=vdd}
 C {devices/lab_pin.sym} -120 1460 0 0 {name=l136 lab=vbp}
@@ -231,10 +219,10 @@ C {devices/lab_pin.sym} -80 1490 0 1 {name=l135 lab=delay}
 C {devices/lab_pin.sym} -80 1460 0 1 {name=l175 lab=vdd}
 T {timer current, about 50 nA at tt from the beta
 multiplier, so the pulse starts once the bias runs} -40 1500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1460 0 0 {name=C4 model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1460 0 0 {name=C4 model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 1430 0 1 {name=l137 lab=delay}
 C {devices/lab_pin.sym} 240 1490 0 1 {name=l138 lab=vss}
-T {83 fF, tie held about 1.5 us after the ramp} 300 1500 0 0 0.15 0.15 {}
+T {62 fF, tie held about 1.5 us after the timer starts} 300 1500 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 580 1460 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1430 0 1 {name=l139 lab=delay}
 C {devices/lab_pin.sym} 560 1460 0 0 {name=l140 lab=en_b}
@@ -301,7 +289,7 @@ C {devices/lab_pin.sym} 220 2000 0 0 {name=l179 lab=rising}
 C {devices/lab_pin.sym} 260 2030 0 1 {name=l180 lab=vss}
 C {devices/lab_pin.sym} 260 2000 0 1 {name=l181 lab=vss}
 T {diode, takes the ramp current} 300 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 2000 0 0 {name=M41 L=1 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 2000 0 0 {name=M41 L=1 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1970 0 1 {name=l182 lab=delay}
 C {devices/lab_pin.sym} 560 2000 0 0 {name=l183 lab=rising}
 C {devices/lab_pin.sym} 600 2030 0 1 {name=l184 lab=vss}
@@ -310,3 +298,23 @@ T {4 times the ramp current out of the timer, over
 twice M39's current at the slowest ramp, so the
 timer stays reset while vdd rises. After the ramp
 the diode decays in a few us and the timer runs} 640 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 2000 0 0 {name=M42 L=3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 940 1970 0 1 {name=l186 lab=vdd}
+C {devices/lab_pin.sym} 900 2000 0 0 {name=l187 lab=vbp}
+C {devices/lab_pin.sym} 940 2030 0 1 {name=l188 lab=drain_ref}
+C {devices/lab_pin.sym} 940 2000 0 1 {name=l189 lab=vdd}
+T {about 17 nA at tt, half of what the slowest ramp drives through C5} 980 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2000 0 0 {name=M43 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1970 0 1 {name=l190 lab=drain_ref}
+C {devices/lab_pin.sym} 1240 2000 0 0 {name=l191 lab=drain_ref}
+C {devices/lab_pin.sym} 1280 2030 0 1 {name=l192 lab=vss}
+C {devices/lab_pin.sym} 1280 2000 0 1 {name=l193 lab=vss}
+T {sink reference} 1320 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2000 0 0 {name=M44 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1970 0 1 {name=l194 lab=rising}
+C {devices/lab_pin.sym} 1580 2000 0 0 {name=l195 lab=drain_ref}
+C {devices/lab_pin.sym} 1620 2030 0 1 {name=l196 lab=vss}
+C {devices/lab_pin.sym} 1620 2000 0 1 {name=l197 lab=vss}
+T {drains rising once vdd stops, so the timer
+starts a few us after the ramp rather than
+after the diode's slow logarithmic decay} 1660 2040 0 0 0.15 0.15 {}

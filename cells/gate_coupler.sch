@@ -16,8 +16,8 @@ C {devices/iopin.sym} -380 -180 0 0 {name=p6 lab=vss}
 C {devices/ipin.sym} -380 -140 0 0 {name=p7 lab=vctl}
 C {devices/ipin.sym} -380 -100 0 0 {name=p8 lab=tie}
 C {devices/ipin.sym} -380 -60 0 0 {name=p9 lab=en_b}
-T {vdd carries no device. vss takes the power-down
-pull of the gate and the divider plates} -380 -20 0 0 0.15 0.15 {}
+T {vdd feeds only the tie inverter. vss takes the
+power-down pull of the gate and the divider plates} -380 -20 0 0 0.15 0.15 {}
 T {Coupling} -100 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -300 0 0 {name=C_RF model=cap_mim_m3_1 W=10.05 L=10.05 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -60 -330 0 1 {name=l1 lab=g}
@@ -57,7 +57,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 920 160 0 0 {name=C_G model=cap_mim_m3_1 W=2 L
 C {devices/lab_pin.sym} 920 130 0 1 {name=l108 lab=rg}
 C {devices/lab_pin.sym} 920 190 0 1 {name=l109 lab=lo}
 T {LO share of MR's gate, n times r's so that MR's current does not follow the LO} 980 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 160 0 0 {name=C_GD model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 160 0 0 {name=C_GD model=cap_mim_m3_1 W=1.75 L=1.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 130 0 1 {name=l110 lab=rg}
 C {devices/lab_pin.sym} 1260 190 0 1 {name=l111 lab=vss}
 T {rg's LO share about 1.2 times r's, trimmed
@@ -73,12 +73,13 @@ C {devices/lab_pin.sym} -120 420 0 0 {name=l116 lab=rg}
 C {devices/lab_pin.sym} -80 450 0 1 {name=l117 lab=r}
 C {devices/lab_pin.sym} -80 420 0 1 {name=l118 lab=vss}
 T {R_G, weak inversion, 1/143 of the replica in bias_gen} -40 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 420 0 0 {name=MT L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 420 0 0 {name=MT L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 390 0 1 {name=l119 lab=g}
 C {devices/lab_pin.sym} 220 420 0 0 {name=l120 lab=tie}
 C {devices/lab_pin.sym} 260 450 0 1 {name=l121 lab=tied}
 C {devices/lab_pin.sym} 260 420 0 1 {name=l122 lab=vss}
-T {start-up tie switch} 300 460 0 0 0.15 0.15 {}
+T {start-up tie switch, with MTP a transmission gate
+whose overlap and channel charges cancel at release} 300 460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 580 420 0 0 {name=R_T W=0.35 L=197.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 580 390 0 1 {name=l123 lab=tied}
 C {devices/lab_pin.sym} 580 450 0 1 {name=l124 lab=r}
@@ -105,3 +106,23 @@ current is odd in the RF across it (sinh in weak
 inversion). A tone then moves no gate mean. Pair B
 takes rf on vss, so this is its dummy and its rg
 keeps pair A's LO share}  1320 -330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 680 0 0 {name=MTP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 650 0 1 {name=l136 lab=tied}
+C {devices/lab_pin.sym} 220 680 0 0 {name=l137 lab=tie_n}
+C {devices/lab_pin.sym} 260 710 0 1 {name=l138 lab=g}
+C {devices/lab_pin.sym} 260 680 0 1 {name=l139 lab=vdd}
+T {conducts where MT cannot, 0.4 Mohm at ss_cold
+with the gate near 0.75 V against 2.5 Mohm for a
+W=10 nfet alone} 300 720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 580 680 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 600 650 0 1 {name=l140 lab=vdd}
+C {devices/lab_pin.sym} 560 680 0 0 {name=l141 lab=tie}
+C {devices/lab_pin.sym} 600 710 0 1 {name=l142 lab=tie_n}
+C {devices/lab_pin.sym} 600 680 0 1 {name=l143 lab=vdd}
+T {local tie inverter, so the block keeps its ports} 640 720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 680 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 940 650 0 1 {name=l144 lab=tie_n}
+C {devices/lab_pin.sym} 900 680 0 0 {name=l145 lab=tie}
+C {devices/lab_pin.sym} 940 710 0 1 {name=l146 lab=vss}
+C {devices/lab_pin.sym} 940 680 0 1 {name=l147 lab=vss}
+T {tie inverter} 980 720 0 0 0.15 0.15 {}

@@ -24,10 +24,11 @@ MISMATCH_OFFSET    = 95 * NS
 COMPRESSION_FIRST  = 40 * NS
 COMPRESSION_STEP   = 55 * NS
 STARTUP_RAMP       = 0.0
-STARTUP_RAMP_CHECK = 9e-6
-STARTUP_ENABLE     = 14e-6
-STARTUP_END        = 18.5e-6
+STARTUP_ENABLE_OFF = 16e-6
+STARTUP_ENABLE     = 22e-6
+STARTUP_END        = 25.8e-6
 STARTUP_PERIODS    = 24
+STARTUP_SLOW       = 20
 GATE_TOLERANCE     = 10e-3
 
 # one gate of pair A and one of pair B
@@ -199,8 +200,8 @@ def gate_bias_bench(folder):
         raise MeasurementError(f"{log}: no run log")
     text = log.read_text(errors="replace")
 
-    # without RF, then with the -18 dBm tone
-    for prefix, figure in (("", "gate_shift_mv"), ("rf_", "gate_shift_rf_mv")):
+    # without RF, with the -18 dBm tone and with the -10 dBm tone
+    for prefix, figure in (("", "gate_shift_mv"), ("rf_", "gate_shift_rf_mv"), ("strong_", "gate_shift_strong_mv")):
         offsets = gate_bias.printed_series(text, f"{prefix}offset_mv")
         currents = gate_bias.printed_series(text, f"{prefix}current_pa")
         if offsets.size < 3:
@@ -216,32 +217,66 @@ def gate_bias_bench(folder):
     emit("rf_amplitude_mv", amplitudes.mean())
 
 
+def node(plot, name):
+    for saved in (f"v({name})", name):
+        if saved in plot.names:
+            return plot[saved]
+    raise MeasurementError(f"the record holds no {name}")
+
+
 def startup(folder):
     plot = raw.read_plot(folder / "startup.raw", "tran")
-    gates = {name: plot[name] for name in plot.names
-             if re.fullmatch(r"v\(xdut\.g[iq][ab][12]\)|xdut\.g[iq][ab][12]", name)}
-    if len(gates) != 8:
-        raise MeasurementError(f"startup.raw holds {len(gates)} mixer gates, not 8")
-    reference = plot[next(name for name in plot.names if name in ("v(xdut.vb_mix)", "xdut.vb_mix"))]
-    tie = plot[next(name for name in plot.names if name in ("v(xdut.tie)", "xdut.tie"))]
+    time = plot.scale
+    couplers = ("ia1", "ia2", "ib1", "ib2", "qa1", "qa2", "qb1", "qb2")
+    gates = {name: node(plot, f"xdut.g{name}") for name in couplers}
+    bootstrap = {name: node(plot, f"xdut.xgate_{name}.r") for name in couplers}
+    tie = node(plot, "xdut.tie")
 
-    # the supply ramp with the LO held, then a rising en with the LO running
-    for event, check in ((STARTUP_RAMP, STARTUP_RAMP_CHECK), (STARTUP_ENABLE, STARTUP_END)):
-        settled, released, offset = settle.check_settled(plot.scale, gates, reference, tie, event, check,
-                                                         1 / LO_HZ, STARTUP_PERIODS, GATE_TOLERANCE,
-                                                         supply_volts() / 2)
+    # the supply ramp with the LO held, checked 2 us after the tie releases
+    before = time <= STARTUP_ENABLE_OFF
+    ramp = settle.check_settled(time[before], {name: values[before] for name, values in gates.items()},
+                                {name: values[before] for name, values in bootstrap.items()}, tie[before],
+                                STARTUP_RAMP, None, 1 / LO_HZ, STARTUP_PERIODS, GATE_TOLERANCE,
+                                supply_volts() / 2)
+
+    # a rising en with the LO running, checked over the last slow periods
+    enable = settle.check_settled(time, gates, bootstrap, tie, STARTUP_ENABLE, STARTUP_END, STARTUP_SLOW / LO_HZ,
+                                  STARTUP_SLOW, GATE_TOLERANCE, supply_volts() / 2)
+
+    for settled, released, offset in (ramp, enable):
         emit("gate_settle_us", settled * 1e6)
         emit("tie_release_us", released * 1e6)
         emit("gate_offset_mv", offset * 1e3)
 
 
+def startup_record(folder, name):
+    """Last tie release from the start of the run, and each gate against its r and vb_mix at the end."""
+    plot = raw.read_plot(folder / f"{name}.raw", "tran")
+    time = plot.scale
+    released = settle.release_time(time, node(plot, "xdut.tie"), time[0], time[-1], supply_volts() / 2)
+    emit("tie_release_us", released * 1e6)
+
+    period = STARTUP_SLOW / LO_HZ
+    start = time[-1] - STARTUP_SLOW * period
+    level = settle.period_means(time, node(plot, "xdut.vb_mix"), start, period, STARTUP_SLOW).mean()
+    emit("vb_mix_v", level)
+    emit("check_us", start * 1e6)
+    for name in ("ia1", "ia2", "ib1", "ib2", "qa1", "qa2", "qb1", "qb2"):
+        gate = settle.period_means(time, node(plot, f"xdut.g{name}"), start, period, STARTUP_SLOW).mean()
+        bootstrap = settle.period_means(time, node(plot, f"xdut.xgate_{name}.r"), start, period, STARTUP_SLOW).mean()
+        emit(f"g{name}_from_r_mv", (gate - bootstrap) * 1e3)
+        emit(f"g{name}_from_vb_mix_mv", (gate - level) * 1e3)
+
+
 BENCHES = {
-    "conversion":  conversion,
-    "compression": compression_bench,
-    "mismatch":    mismatch,
-    "noise":       noise_bench,
-    "gate_bias":   gate_bias_bench,
-    "startup":     startup,
+    "conversion":      conversion,
+    "compression":     compression_bench,
+    "mismatch":        mismatch,
+    "noise":           noise_bench,
+    "gate_bias":       gate_bias_bench,
+    "startup":         startup,
+    "startup_ramp":    lambda folder: startup_record(folder, "startup_ramp"),
+    "startup_late_lo": lambda folder: startup_record(folder, "startup_late_lo"),
 }
 
 

@@ -82,6 +82,24 @@ def test_tie_still_asserted_fails():
         check(time, {"g": gate}, reference, np.full_like(time, 1.8))
 
 
+# released so that the window 2 us later ends at CHECK
+EARLY_RELEASE = CHECK - settle.CHECK_DELAY_S - COUNT * PERIOD
+
+
+def test_check_after_release_finds_the_window():
+    time, gate, reference, tie = record(2e-3, release=EARLY_RELEASE)
+    settled, released, _ = settle.check_settled(time, {"g": gate}, reference, tie, EVENT, None, PERIOD, COUNT,
+                                                10e-3, 0.9)
+    assert released == pytest.approx(EARLY_RELEASE - EVENT, abs=5e-9)
+    assert settled == pytest.approx(CHECK - EVENT, abs=5e-9)
+
+
+def test_check_after_release_catches_a_relaxing_gate():
+    time, gate, reference, tie = record(-30e-3, release=EARLY_RELEASE)
+    with pytest.raises(settle.MeasurementError, match="outside 10 mV"):
+        settle.check_settled(time, {"g": gate}, reference, tie, EVENT, None, PERIOD, COUNT, 10e-3, 0.9)
+
+
 def test_tie_never_asserted_fails():
     time, gate, reference, _ = record(2e-3)
     with pytest.raises(settle.MeasurementError, match="never asserted"):
@@ -106,3 +124,12 @@ def test_garbled_value_fails():
     gate[-100] = np.nan
     with pytest.raises(settle.MeasurementError, match="not finite"):
         check(time, {"g": gate}, reference, tie)
+
+
+def test_each_gate_against_its_own_reference():
+    time, gate, reference, tie = record(0.0)
+    gates = {"a": gate, "b": gate + 0.02}
+    references = {"a": reference, "b": reference + 0.02}
+    assert abs(check(time, gates, references, tie)[2]) < 1e-3
+    with pytest.raises(settle.MeasurementError, match="b is"):
+        check(time, gates, {"a": reference, "b": reference}, tie)
