@@ -9,11 +9,12 @@
 * ------------------------------------------------------------------------------
 * Sequence
 * ------------------------------------------------------------------------------
-* The supply ramps in 1 us with en low. en rises at enable_on with the LO
+* The supply ramps in 1 us with en low. en rises at enable_on, long enough
+* after the ramp for the ramp detector to have drained, with the LO
 * held, so the tie releases before the LO starts 3 us later, against the
 * sequence that the design needs. The run ends about 3.5 us after the LO
 * starts, on a whole LO period.
-.param enable_on   = 14u
+.param enable_on   = 40u
 .param lo_start    = {enable_on + 3u}
 .param slow_period = {20 * lo_period}
 
@@ -52,7 +53,7 @@ xbbf_q bb_qp bb_qn en bbf_model
 set num_threads=1
 save xdut.gia1 xdut.gia2 xdut.gib1 xdut.gib2 xdut.gqa1 xdut.gqa2 xdut.gqb1 xdut.gqb2 xdut.vb_mix xdut.tie xdut.xgate_ia1.r xdut.xgate_ia2.r xdut.xgate_ib1.r xdut.xgate_ib2.r xdut.xgate_qa1.r xdut.xgate_qa2.r xdut.xgate_qb1.r xdut.xgate_qb2.r
 let slow_period = 20 * lo_period
-let run_end = 17u + slow_period * floor(3.5u / slow_period)
+let run_end = 43u + slow_period * floor(3.5u / slow_period)
 tran 1n $&run_end
 write startup_late_lo.raw xdut.gia1 xdut.gia2 xdut.gib1 xdut.gib2 xdut.gqa1 xdut.gqa2 xdut.gqb1 xdut.gqb2 xdut.vb_mix xdut.tie xdut.xgate_ia1.r xdut.xgate_ia2.r xdut.xgate_ib1.r xdut.xgate_ib2.r xdut.xgate_qa1.r xdut.xgate_qa2.r xdut.xgate_qb1.r xdut.xgate_qb2.r
 .endc
