@@ -18,9 +18,9 @@
 * carries the same LO share, so the reference needs no figure from another
 * bench. The bias-path shift (the gate_bias rows) is left inside the 10 mV.
 .param slow_period = {20 * lo_period}
-.param enable_off  = 16u
-.param enable_on   = 22u
-.param run_end     = 25.8u
+.param enable_off  = 20u
+.param enable_on   = 26u
+.param run_end     = 29.8u
 .param lo_start    = {run_end - slow_period * floor((run_end - enable_on + 100n) / slow_period)}
 
 vdd  vdd 0 pwl(0 0 1u {vdd})
@@ -73,11 +73,11 @@ x_rb    rb_copy 0 0 sky130_fd_pr__res_high_po W=1 L=13
 .control
 set num_threads=1
 save vdd#branch b_rb#branch xdut.gia1 xdut.gia2 xdut.gib1 xdut.gib2 xdut.gqa1 xdut.gqa2 xdut.gqb1 xdut.gqb2 xdut.vb_mix xdut.tie xdut.vctl xdut.xgate_ia1.r xdut.xgate_ia2.r xdut.xgate_ib1.r xdut.xgate_ib2.r xdut.xgate_qa1.r xdut.xgate_qa2.r xdut.xgate_qb1.r xdut.xgate_qb2.r
-tran 1n 25.8u
+tran 1n 29.8u
 
-meas tran i_ramp   avg b_rb#branch from=14u   to=15u
-meas tran i_down   avg vdd#branch  from=19u   to=21.8u
-meas tran i_return avg b_rb#branch from=25u   to=25.7u
+meas tran i_ramp   avg b_rb#branch from=19u   to=20u
+meas tran i_down   avg vdd#branch  from=23u   to=25.8u
+meas tran i_return avg b_rb#branch from=29u   to=29.7u
 
 let bias_ua = -i_ramp * 1e6
 print bias_ua

@@ -289,15 +289,16 @@ C {devices/lab_pin.sym} 220 2000 0 0 {name=l179 lab=rising}
 C {devices/lab_pin.sym} 260 2030 0 1 {name=l180 lab=vss}
 C {devices/lab_pin.sym} 260 2000 0 1 {name=l181 lab=vss}
 T {diode, takes the ramp current} 300 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 2000 0 0 {name=M41 L=1 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 2000 0 0 {name=M41 L=1 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1970 0 1 {name=l182 lab=delay}
 C {devices/lab_pin.sym} 560 2000 0 0 {name=l183 lab=rising}
 C {devices/lab_pin.sym} 600 2030 0 1 {name=l184 lab=vss}
 C {devices/lab_pin.sym} 600 2000 0 1 {name=l185 lab=vss}
-T {4 times the ramp current out of the timer, over
-twice M39's current at the slowest ramp, so the
-timer stays reset while vdd rises. After the ramp
-the diode decays in a few us and the timer runs} 640 2040 0 0 0.15 0.15 {}
+T {4 times the diode current out of the timer: above
+M39's current through a 100 us ramp at tt, ss_hot and,
+just, ss_cold. Not more, because the diode decays
+slowly after a fast ramp (tie released about 16 us
+after a 1 us ramp at ss_hot)} 640 2040 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 2000 0 0 {name=M42 L=3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 1970 0 1 {name=l186 lab=vdd}
 C {devices/lab_pin.sym} 900 2000 0 0 {name=l187 lab=vbp}

@@ -550,3 +550,103 @@ transistors' record unsettled (-0.16 dB between the half windows) while the
 model's gain fell to 5.8 dB, so the fault is aimed at model_fit, the fit and
 the model's own run without the transistors, where the common mode is
 measured at every corner (0.81 V at ff_hot, 0.55 to 0.57 V elsewhere).
+
+
+4 Gate bias path
+================
+
+Each mixer gate is biased through R_G, one nfet (MR) whose source r and gate
+rg are bootstrapped from the gate's own LO through MIM dividers. MR's gate
+now also carries the RF: C_RG from rf puts on rg about n/2 of the gate's RF
+share, so that MR's gate sits at the midpoint of g and r for the RF and its
+current is odd in the RF across it (a sinh in weak inversion). A symmetric
+tone then moves no gate mean to second order. Pair B takes rf on vss, so its
+C_RG is the dummy that keeps its rg at pair A's LO share. A start-up tie
+holds every gate at r, and so at vb_mix, through a 200 kohm res_high_po and a
+transmission gate. The tie is timed in bias_gen by a current from the beta
+multiplier charging a 62 fF MIM, so the pulse starts once the bias runs, and
+the timer is held in reset while vdd rises by 1.9 pF of MIM from vdd into a
+diode whose current a mirror takes from the timing node. Every rising en
+discharges the timer and fires the tie again.
+
+4.1 Sizes
+---------
+
+The parts that were added or changed are listed in the following table.
+
+========  ==========================  ==============================================
+Part      Size                        Reason
+========  ==========================  ==============================================
+C_RG      MIM 1.9 x 1.9 um, rf to rg  RF share of rg near n/2 of the gate's
+C_GD      MIM 1.75 x 1.75 um          rg's LO share, centres the shift at three corners
+MT        nfet W=2 L=0.15             tie switch, was W=10 nf=2
+MTP       pfet W=4 L=0.15             tie switch where MT cannot conduct (ss_cold)
+MIP, MIN  W=0.84 and 0.42, L=0.15     local tie inverter for MTP
+M39       pfet W=0.42 L=2 from vbp    timer current, about 35 nA at tt
+C4        MIM 5.4 x 5.4 um (62 fF)    timer, about 1.5 to 2 us
+C5        MIM 31 x 31 um (1.9 pF)     ramp sense from vdd
+M40, M41  nfet L=1, W=0.42 and 3.36   ramp diode and its 8-fold mirror out of the timer
+M42-M44   pfet W=0.42 L=3, nfets L=1  sink of about half the slowest ramp's current
+M25       pfet W=0.42 L=8             R_G replica current halved, R_G doubled
+========  ==========================  ==============================================
+
+4.2 Results
+-----------
+
+RESULTS_PLACEHOLDER
+
+4.3 Failures met
+----------------
+
+*Failing cases confirmed at tt.* The gate_bias bench with a -18 dBm tone on
+the coupler of commit ab792d9 found no zero of the bias-path current below a
+gate offset of +2.3 mV. The current there was -93 pA against -12 pA without
+the tone at +0.2 mV, so the tone lifted the zero by about 7 mV at the local
+slope of 14 pA/mV (DR-30). With the redesigned coupler the late-LO record
+(en at 40 us, LO started 3 us later) left every gate 212 to 214 mV above its
+r 3.3 us after the LO started, so a gate pushed up by the LO still stays up
+(DR-27). The startup bench's first check against vb_mix found the two faults
+below, which the gate's own final mean had hidden (DR-29). DR-28 and DR-32
+were not rerun on the base design.
+
+*RF share of R_G's gate too large.* C_RG at 2.41 um overturned the tone's
+shift to -5.2 mV at tt and moved the shift without RF to 3.0 mV at tt and
+5.8 mV at ss_cold, since C_RG and C_GD together set rg's LO share. C_RG of
+1.9 um with C_GD of 1.5 um gave -0.3 to 1.1 mV without RF at tt, ss_cold and
+ff_cold, but R_G fell to 23 Mohm at ff_cold. M25 was lengthened from 4 to
+8 um, which halves the replica current and doubles R_G.
+
+*vb_mix lifted by the vctl boost.* During the tie a boost drove about 1.5 uA
+through the R_G replica into vb_mix, which rose 43 mV at tt. The gates were
+tied to the raised level and sat 17 to 25 mV above vb_mix after the release.
+The boost was removed. vctl now rises in about 20 us after en, and R_G is
+simply higher until then, which the tie and the held gate charge cover.
+
+*Charge injection of the tie switch.* The W=10 nf=2 tie switch moved every
+gate by -25 mV when it opened. A W=2 nfet with a W=4 pfet driven by a local
+inverter cut this to -2.9 mV with the LO held and to -7.4 mV for the gates
+whose LO was high at the release.
+
+*Slow release of the ramp detector.* The ramp diode decays logarithmically
+once vdd stops, and its 4-fold mirror still took 7 to 12 nA from the timer
+16 us after a 1 us ramp, so the tie never released within the bench. A sink
+of about half the slowest ramp's current (M42 to M44) drains the diode, and
+an 8-fold mirror keeps the timer reset through a 100 us ramp. The tie now
+releases about 10 us after a 1 us ramp at tt and 7 us after a 100 us ramp.
+The sink is off with en low, so the first tie after a power-up with en low
+lasts up to 4 us more.
+
+*Full-rate check after a change of LO rate.* A change from the slow LO to
+2.42 GHz moves each gate by its buffer's duty change times its LO share
+(up to 13 mV from vb_mix at tt), while r returns to vb_mix through R_X within
+tens of ns and the gate keeps its charge. The last full-rate periods then
+read 22 to 32 mV from r. The check therefore stays at the slow rate, over the
+last 20 periods, against each coupler's own r.
+
+*Tie at ss_cold.* At 1.4 V and -40 C neither tie device conducts well near
+0.7 V. MT conducts in the LO-low phase and MTP hardly at all, and at the
+slowed LO r droops by about 40% between edges, so about 0.1 V of LO stands
+across the tie path and the tie rectifies it. The gates ended 44 to 47 mV
+above r after the rising en with the LO running, and gate_settling is not
+met at ss_cold. At 2.42 GHz the residual across the tie is a few percent of
+the swing, but no full-rate record of the tie was run.
