@@ -585,7 +585,7 @@ MIP, MIN  W=0.84 and 0.42, L=0.15     local tie inverter for MTP
 M39       pfet W=0.42 L=2 from vbp    timer current, about 35 nA at tt
 C4        MIM 5.4 x 5.4 um (62 fF)    timer, about 1.5 to 2 us
 C5        MIM 31 x 31 um (1.9 pF)     ramp sense from vdd
-M40, M41  nfet L=1, W=0.42 and 3.36   ramp diode and its 8-fold mirror out of the timer
+M40, M41  nfet L=1, W=0.42 and 1.68   ramp diode and its 4-fold mirror out of the timer
 M42-M44   pfet W=0.42 L=3, nfets L=1  sink of about half the slowest ramp's current
 M25       pfet W=0.42 L=8             R_G replica current halved, R_G doubled
 ========  ==========================  ==============================================
@@ -593,9 +593,84 @@ M25       pfet W=0.42 L=8             R_G replica current halved, R_G doubled
 4.2 Results
 -----------
 
-RESULTS_PLACEHOLDER
+The figures below are from commit db9bcda, each from one run of
+``signoff sim signoff/farlow.toml BENCH --corner C -j 1 --samples 0``, with the
+samples row from ``--samples 20``. The gate_bias figures are from the
+schematic of gate_coupler and bias_gen. The startup, conversion and
+compression figures are from the whole circuit with the extracted mixer core
+and the other blocks' schematics.
 
-4.3 Failures met
+The gate_bias bench gave the figures in the following table. The shift is the
+zero of the mean bias-path current less vb_mix, without RF, with a -18 dBm
+tone (74 mV at rf) and with a -10 dBm tone.
+
+========  ============  ================  ================  ===========
+Corner    Shift (mV)    -18 dBm (mV)      -10 dBm (mV)      R_G (Mohm)
+========  ============  ================  ================  ===========
+tt        -0.64         -0.69             8.17              194
+ss_cold   1.42          1.10              11.92             178
+ss_hot    3.22          1.56              11.61             582
+ff_hot    -0.24         -0.15             6.92              253
+ff_cold   -1.33         -0.57             6.70              103
+========  ============  ================  ================  ===========
+
+SAMPLES_PLACEHOLDER
+
+The startup bench gave the figures in the following table. Each event's tie
+release and settling time are counted from the start of the ramp or from
+the rising en, and the offset is the worst gate's mean less its r over the
+check window. gate_settling is the larger settling time of the two events.
+
+========  ================  =============  ===============  =============  ===========
+Corner    Ramp tie (us)     Ramp (us, mV)  en tie (us)      en (us, mV)    Off (uA)
+========  ================  =============  ===============  =============  ===========
+tt        9.10              11.11, -3.05   1.68             3.80, -7.93    0.0048
+ss_cold   7.64              9.65, -0.75     1.19             fails, +45.0   0.0010
+ss_hot    15.58             17.59, 4.03    2.76             3.80, -0.78    0.019
+ff_hot    9.44              11.45, -3.99   1.79             3.80, -7.71    0.82
+ff_cold   6.20              8.21, -4.46    1.42             3.80, -8.60    0.0029
+========  ================  =============  ===============  =============  ===========
+
+The conversion and compression benches gave the figures in the following
+table, against 11.66 dB, 9.73 mA and -10.44 dBm at tt and 9.54 dB at ff_hot
+before the change.
+
+========  ==============  =================  ==============
+Corner    Gain (dB)       Supply (mA)        P1dB (dBm)
+========  ==============  =================  ==============
+tt        11.71           9.74               -10.46
+ss_cold   10.34           4.96               -7.85
+ss_hot    10.50           6.97               -11.44
+ff_hot    9.58            12.53              -9.95
+ff_cold   11.65           10.43              -9.52
+========  ==============  =================  ==============
+
+The CPU time of one run was 41 to 43 s for gate_bias (three cases of three
+steps), 212 to 456 s for startup (456 s at ff_cold), 190 to 218 s for
+conversion and 334 to 382 s for compression.
+
+The gate level under a tone near the P1dB is not yet taken into the
+compression bench. A -10 dBm tone lifts the zero of the bias-path current by
+7 to 12 mV above its level without RF, so the compression steps start their
+gates up to 12 mV under the level that their tone leaves, and input_p1db is
+that of gates held there.
+
+4.3 Start-up records
+--------------------
+
+``make startup-records`` runs two benches of records/farlow_records.toml at
+tt outside CI. The late-LO record (commit 3e45f79,
+``signoff sim records/farlow_records.toml startup_late_lo --corner tt -j 1
+--samples 0``, extracted core, 232 CPU seconds) raises en 40 us after a 1 us
+supply ramp with the LO held and starts the LO 3 us later. The tie released
+2.3 us after en, and 3.3 us after the LO started every gate stood 212 to
+214 mV above its r. The LO must therefore run before en rises. The 100 us
+ramp record with en tied to vdd and the LO running was stopped unfinished
+after about 30 CPU minutes, so it has no figure. In a development deck of
+bias_gen alone, a 100 us ramp held the tie to about 109 us at ss_hot and to
+the end of the ramp at ss_cold.
+
+4.4 Failures met
 ----------------
 
 *Failing cases confirmed at tt.* The gate_bias bench with a -18 dBm tone on
@@ -619,20 +694,28 @@ ff_cold, but R_G fell to 23 Mohm at ff_cold. M25 was lengthened from 4 to
 *vb_mix lifted by the vctl boost.* During the tie a boost drove about 1.5 uA
 through the R_G replica into vb_mix, which rose 43 mV at tt. The gates were
 tied to the raised level and sat 17 to 25 mV above vb_mix after the release.
-The boost was removed. vctl now rises in about 20 us after en, and R_G is
-simply higher until then, which the tie and the held gate charge cover.
+The boost was removed. vctl now rises at about 20 mV/us after en at tt, and
+R_G is simply higher until it arrives, while the gates hold the level that
+the tie left.
 
 *Charge injection of the tie switch.* The W=10 nf=2 tie switch moved every
 gate by -25 mV when it opened. A W=2 nfet with a W=4 pfet driven by a local
 inverter cut this to -2.9 mV with the LO held and to -7.4 mV for the gates
-whose LO was high at the release.
+whose LO was high at the release (tt). The smaller switch moved the shift
+without RF from -0.04 to -1.63 mV at tt, and C_GD went from 1.5 to 1.75 um
+to centre it again.
 
 *Slow release of the ramp detector.* The ramp diode decays logarithmically
 once vdd stops, and its 4-fold mirror still took 7 to 12 nA from the timer
-16 us after a 1 us ramp, so the tie never released within the bench. A sink
-of about half the slowest ramp's current (M42 to M44) drains the diode, and
-an 8-fold mirror keeps the timer reset through a 100 us ramp. The tie now
-releases about 10 us after a 1 us ramp at tt and 7 us after a 100 us ramp.
+16 us after a 1 us ramp at tt, so the tie did not release within the bench.
+A sink of about half the slowest ramp's current (M42 to M44) drains the
+diode. An 8-fold mirror then held the tie past 16 us after a 1 us ramp at
+ss_hot, so the mirror is 4-fold. In a bench of bias_gen alone the tie then
+releases about 16 us after a 1 us ramp at ss_hot, and through a 100 us ramp
+it is held to about 109 us at ss_hot but only to the end of the ramp at
+ss_cold, where the timer current is largest. The detector sees a ramp of
+slope S only while S times C5 exceeds the sink, and it drains at about the
+sink over C5 after the ramp, so a faster release would lose the 100 us ramp.
 The sink is off with en low, so the first tie after a power-up with en low
 lasts up to 4 us more.
 
@@ -646,7 +729,9 @@ last 20 periods, against each coupler's own r.
 *Tie at ss_cold.* At 1.4 V and -40 C neither tie device conducts well near
 0.7 V. MT conducts in the LO-low phase and MTP hardly at all, and at the
 slowed LO r droops by about 40% between edges, so about 0.1 V of LO stands
-across the tie path and the tie rectifies it. The gates ended 44 to 47 mV
-above r after the rising en with the LO running, and gate_settling is not
-met at ss_cold. At 2.42 GHz the residual across the tie is a few percent of
-the swing, but no full-rate record of the tie was run.
+across the tie path and the tie rectifies it. The gates stood up to 45 mV
+above r 2.4 us after the 1.2 us tie that followed the rising en with the LO
+running, so gate_settling is not met at ss_cold and the startup run there
+gives no figure. At 2.42 GHz the residual across the tie is a few percent of
+the swing, but no full-rate record of the tie was run, so the miss stands
+until one is.
