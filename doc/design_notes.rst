@@ -614,7 +614,13 @@ ff_hot    -0.24         -0.15             6.92              253
 ff_cold   -1.33         -0.57             6.70              103
 ========  ============  ================  ================  ===========
 
-SAMPLES_PLACEHOLDER
+Over 20 fixed-seed mismatch samples at tt the shift without RF spanned
+-1.52 to 0.16 mV as mean less and plus 3 sigma (sigma 0.28 mV), within the
+3 mV of gate_bias_shift_mismatch. At
+ss_cold the band was 0.80 to 2.04 mV (sigma 0.21 mV), within the row. At
+ff_cold it was -3.85 to 0.99 mV (sigma 0.81 mV, samples from -3.15 to
+-0.23 mV), so gate_bias_shift_mismatch is missed at ff_cold. Each sampled
+run took 42 to 52 CPU seconds.
 
 The startup bench gave the figures in the following table. Each event's tie
 release and settling time are counted from the start of the ramp or from
@@ -718,6 +724,12 @@ slope S only while S times C5 exceeds the sink, and it drains at about the
 sink over C5 after the ramp, so a faster release would lose the 100 us ramp.
 The sink is off with en low, so the first tie after a power-up with en low
 lasts up to 4 us more.
+
+*Shift spread at ff_cold.* With the RF share on rg and the transmission
+gate, sigma of the shift without RF at ff_cold rose to 0.81 mV against
+0.28 mV at tt and 0.21 mV at ss_cold, and with a nominal -1.33 mV the 3-sigma
+band reached -3.85 mV. The part of the bias path that carries the spread is
+not isolated yet, and C_GD was not retrimmed for it.
 
 *Full-rate check after a change of LO rate.* A change from the slow LO to
 2.42 GHz moves each gate by its buffer's duty change times its LO share
