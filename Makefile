@@ -15,7 +15,7 @@ PYTHON_EXE ?= $(PYTHON)
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 
 .PHONY: all setup netlists subckts layout layout-plot model test typical check crossings crossing-runs offset-studies \
-        datasheet clean
+        startup-records datasheet clean
 
 all: netlists subckts layout model
 
@@ -140,3 +140,21 @@ datasheet: setup
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Start-up records, outside CI
+# ------------------------------------------------------------------------------
+# The 100 us supply ramp with the LO running and the LO started 3 us after en,
+# at tt, one run at a time. A run that fails is logged and the other still runs.
+RECORD_BENCHES := startup_ramp startup_late_lo
+
+startup-records: setup all
+	@mkdir -p build/records
+	@rm -f build/records/summary.txt
+	@for bench in $(RECORD_BENCHES); do \
+	  log=build/records/$$bench.tt.log; \
+	  signoff sim records/farlow_records.toml $$bench --corner tt --samples 0 --out build/records/$$bench > $$log 2>&1; \
+	  echo "== $$bench tt exit $$?" >> build/records/summary.txt; \
+	  grep -E "^$$bench " $$log >> build/records/summary.txt; \
+	done
+	@cat build/records/summary.txt

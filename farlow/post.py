@@ -18,15 +18,19 @@ from .tone import IF_HZ, LO_HZ, RF_HZ, WINDOW_S, MeasurementError
 
 NS = 1e-9
 
-CONVERSION_START  = 40 * NS
-MISMATCH_START    = 60 * NS
-MISMATCH_OFFSET   = 25 * NS
-OFFSET_PERIODS    = 36
-COMPRESSION_FIRST = 40 * NS
-COMPRESSION_STEP  = 55 * NS
-STARTUP_ENABLE    = 18e-6
-STARTUP_LO_PERIOD = 20 / LO_HZ
-GATE_TOLERANCE    = 10e-3
+CONVERSION_START   = 40 * NS
+MISMATCH_START     = 60 * NS
+MISMATCH_OFFSET    = 25 * NS
+OFFSET_PERIODS     = 36
+COMPRESSION_FIRST  = 40 * NS
+COMPRESSION_STEP   = 55 * NS
+STARTUP_RAMP       = 0.0
+STARTUP_ENABLE_OFF = 20e-6
+STARTUP_ENABLE     = 26e-6
+STARTUP_END        = 29.8e-6
+STARTUP_PERIODS    = 24
+STARTUP_SLOW       = 20
+GATE_TOLERANCE     = 10e-3
 
 # one gate of pair A and one of pair B
 GATES             = ("v(xdut.gia1)", "v(xdut.gib1)")
@@ -290,34 +294,86 @@ def gate_bias_bench(folder):
     if not log.is_file():
         raise MeasurementError(f"{log}: no run log")
     text = log.read_text(errors="replace")
-    offsets = gate_bias.printed_series(text, "offset_mv")
-    currents = gate_bias.printed_series(text, "current_pa")
-    if offsets.size < 3:
-        raise MeasurementError(f"the run log holds {offsets.size} offset steps, fewer than three")
-    shift_mv, resistance = gate_bias.balance(offsets, currents)
-    emit("gate_shift_mv", shift_mv)
-    emit("rg_mohm", resistance * 1e-3 / 1e-12 / 1e6)
+
+    # without RF, with the -18 dBm tone and with the -10 dBm tone
+    for prefix, figure in (("", "gate_shift_mv"), ("rf_", "gate_shift_rf_mv"), ("strong_", "gate_shift_strong_mv")):
+        offsets = gate_bias.printed_series(text, f"{prefix}offset_mv")
+        currents = gate_bias.printed_series(text, f"{prefix}current_pa")
+        if offsets.size < 3:
+            raise MeasurementError(f"the run log holds {offsets.size} {prefix}offset_mv steps, fewer than three")
+        shift_mv, resistance = gate_bias.balance(offsets, currents)
+        emit(figure, shift_mv)
+        if not prefix:
+            emit("rg_mohm", resistance * 1e-3 / 1e-12 / 1e6)
+
+    amplitudes = gate_bias.printed_series(text, "rf_amplitude_mv")
+    if amplitudes.size == 0:
+        raise MeasurementError("the run log gives no rf amplitude for the tone case")
+    emit("rf_amplitude_mv", amplitudes.mean())
+
+
+def node(plot, name):
+    for saved in (f"v({name})", name):
+        if saved in plot.names:
+            return plot[saved]
+    raise MeasurementError(f"the record holds no {name}")
 
 
 def startup(folder):
     plot = raw.read_plot(folder / "startup.raw", "tran")
-    gates = [name for name in plot.names if re.fullmatch(r"v\(xdut\.g[iq][ab][12]\)|xdut\.g[iq][ab][12]", name)]
-    if len(gates) != 8:
-        raise MeasurementError(f"startup.raw holds {len(gates)} mixer gates, not 8")
-    times = [settle.settle_time(plot.scale, plot[name], STARTUP_ENABLE, STARTUP_LO_PERIOD, GATE_TOLERANCE)
-             for name in gates]
-    emit("gate_settle_us", max(times) * 1e6)
+    time = plot.scale
+    couplers = ("ia1", "ia2", "ib1", "ib2", "qa1", "qa2", "qb1", "qb2")
+    gates = {name: node(plot, f"xdut.g{name}") for name in couplers}
+    bootstrap = {name: node(plot, f"xdut.xgate_{name}.r") for name in couplers}
+    tie = node(plot, "xdut.tie")
+
+    # the supply ramp with the LO held, checked 2 us after the tie releases
+    before = time <= STARTUP_ENABLE_OFF
+    ramp = settle.check_settled(time[before], {name: values[before] for name, values in gates.items()},
+                                {name: values[before] for name, values in bootstrap.items()}, tie[before],
+                                STARTUP_RAMP, None, 1 / LO_HZ, STARTUP_PERIODS, GATE_TOLERANCE,
+                                supply_volts() / 2)
+
+    # a rising en with the LO running, checked over the last slow periods
+    enable = settle.check_settled(time, gates, bootstrap, tie, STARTUP_ENABLE, STARTUP_END, STARTUP_SLOW / LO_HZ,
+                                  STARTUP_SLOW, GATE_TOLERANCE, supply_volts() / 2)
+
+    for settled, released, offset in (ramp, enable):
+        emit("gate_settle_us", settled * 1e6)
+        emit("tie_release_us", released * 1e6)
+        emit("gate_offset_mv", offset * 1e3)
+
+
+def startup_record(folder, name):
+    """Last tie release from the start of the run, and each gate against its r and vb_mix at the end."""
+    plot = raw.read_plot(folder / f"{name}.raw", "tran")
+    time = plot.scale
+    released = settle.release_time(time, node(plot, "xdut.tie"), time[0], time[-1], supply_volts() / 2)
+    emit("tie_release_us", released * 1e6)
+
+    period = STARTUP_SLOW / LO_HZ
+    start = time[-1] - STARTUP_SLOW * period
+    level = settle.period_means(time, node(plot, "xdut.vb_mix"), start, period, STARTUP_SLOW).mean()
+    emit("vb_mix_v", level)
+    emit("check_us", start * 1e6)
+    for name in ("ia1", "ia2", "ib1", "ib2", "qa1", "qa2", "qb1", "qb2"):
+        gate = settle.period_means(time, node(plot, f"xdut.g{name}"), start, period, STARTUP_SLOW).mean()
+        bootstrap = settle.period_means(time, node(plot, f"xdut.xgate_{name}.r"), start, period, STARTUP_SLOW).mean()
+        emit(f"g{name}_from_r_mv", (gate - bootstrap) * 1e3)
+        emit(f"g{name}_from_vb_mix_mv", (gate - level) * 1e3)
 
 
 BENCHES = {
-    "conversion":  conversion,
-    "compression": compression_bench,
-    "mismatch":    mismatch,
-    "mismatch_checks": mismatch_checks,
+    "conversion":         conversion,
+    "compression":        compression_bench,
+    "mismatch":           mismatch,
+    "mismatch_checks":    mismatch_checks,
     "offset_sensitivity": offset_sensitivity,
-    "noise":       noise_bench,
-    "gate_bias":   gate_bias_bench,
-    "startup":     startup,
+    "noise":              noise_bench,
+    "gate_bias":          gate_bias_bench,
+    "startup":            startup,
+    "startup_ramp":       lambda folder: startup_record(folder, "startup_ramp"),
+    "startup_late_lo":    lambda folder: startup_record(folder, "startup_late_lo"),
 }
 
 
