@@ -206,23 +206,39 @@ it, are given in section 11.
 6 Settling after en and power-down
 ==================================
 
-The startup bench ramps vdd from 0 V with en following it and the LO held. It
-then takes en low from settled gates and raises it again with the gates at vss
-and the LO running at a twentieth of its rate. That rate keeps the gate
-reactance far below the start-up tie, so the settling is that of the full-rate
-LO, and the run stays short.
+Every mixer gate is AC-coupled, and R_G sets its mean with a time constant
+of 14 us or more. After every rising en a start-up tie therefore holds each
+gate at its coupler's bootstrap node r, which R_X holds at vb_mix, through
+200 kohm and a transmission gate. The tie's timer is a 62 fF MIM charged from
+the beta multiplier's current, so the pulse starts only once the bias runs.
+While vdd still rises, a MIM from vdd into a diode holds the timer in reset,
+so after a slow supply ramp with en tied to vdd the pulse ends a fixed time
+after the ramp. The tie lasts about 1.2 to 2.8 us after a rising en. With en
+low every block is powered down and every gate is pulled to vss.
 
-After every rising en the beta multiplier starts through its start-up branch,
-and a 200 kohm tie holds every mixer gate at vb_mix for the first
-microseconds. The gates then settle through R_G to their running levels. With
-en low every block is powered down and every gate is pulled to vss, and the
-bench powers the baseband filter model down too.
+The design needs the following sequence.
 
-The bias current after the ramp and after the second rising en
-(bias_startup), the time after a rising en by which every gate mean stays
-within 10 mV of its running level (gate_settling) and the supply current with
-en low (power_down_current) are given at every corner in the table of
-section 4.
+1. The LO runs before en rises. The benches start it at least 100 ns before.
+2. en is taken low whenever the LO stops, and raised again once the LO runs.
+3. en may be tied to vdd. The supply ramp then fires the tie once the bias
+   runs, and the tie ends a fixed time after the ramp.
+
+A gate that an event pushes up while the tie is open (the LO started after
+en, for example) returns only through R_G, whose current saturates near
+V_T/R_G in that direction, and it stays some 0.2 V off for about a
+millisecond. The sequence above avoids that case, which is listed in
+section 11.
+
+The startup bench ramps vdd from 0 V in 1 us with en tied to vdd and the LO
+held. It then takes en low from settled gates and raises it again with the LO
+running at a twentieth of its rate, which keeps the run short. Each gate's
+mean over LO periods is compared with its coupler's r 2 us after each tie
+release, where a released gate can only relax toward its level, and a gate
+more than 10 mV off at that check fails. The bias current after the ramp
+(bias_startup), the time from each event to the check that every gate passes
+(gate_settling) and the supply current with en low, with the baseband filter
+model powered down too (power_down_current), are given at every corner in
+the table of section 4.
 
 7 Error budget
 ==============

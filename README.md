@@ -32,17 +32,22 @@ The gate bias vb_mix comes from a beta multiplier whose resistor is
 res_high_po like the loads, through a replica of one mixer unit held at the
 gate's LO-high level above vb_mix, so gm·R_L tracks across corners. Each gate
 is biased through R_G, one nfet in weak inversion whose far end and gate
-follow the LO, so that it stays near 100 Mohm and symmetric over the swing. A
-200 kohm tie holds every gate at vb_mix for the first microseconds after en
-rises, and en low pulls every gate to vss. A PMOS-input five-transistor OTA in
-each channel holds the baseband common mode at vref_cm through PMOS bleeders
-that add current, against NMOS sinks whose current follows R_L's. The blocks
-are listed in the following table.
+follow the LO, so that it stays between 100 and 600 Mohm over the corners. Its
+gate also carries half the gate's RF share, so its current is odd in the RF
+across it and a -18 dBm tone moves the gate mean by under 2 mV. A 200 kohm tie
+through a transmission gate holds every gate at its bootstrap node for 1.2 to
+2.8 us after each rising en. The tie's timer is charged from the beta
+multiplier's current and held in reset while vdd still rises, so the tie also
+fires after a slow supply ramp with en tied to vdd. en low pulls every gate to
+vss. A PMOS-input five-transistor OTA in each channel holds the baseband
+common mode at vref_cm through PMOS bleeders that add current, against NMOS
+sinks whose current follows R_L's. The blocks are listed in the following
+table.
 
 | Cell | Contents | Source |
 |---|---|---|
 | mixer_core | I and Q quads, 8 devices of four nfet_01v8 units W=8 nf=2 L=0.25 (8 um2), four res_high_po loads of 7.4 kohm in four segments each | cells/mixer_core.sch, layout/mixer_core.tcl |
-| gate_coupler | C_RF and C_LO MIM capacitors, R_G with its bootstrap dividers, start-up tie, power-down pull-down, 8 instances | cells/gate_coupler.sch |
+| gate_coupler | C_RF and C_LO MIM capacitors, R_G with its bootstrap dividers and RF share, start-up tie, power-down pull-down, 8 instances | cells/gate_coupler.sch |
 | lo_buffer | NAND2 of LO and en, then three inverters with L=0.18 headers for power-down, 4 instances | cells/lo_buffer.sch |
 | bias_gen | beta multiplier with start-up, LO-high replica with its level shift, R_G gate reference, start-up tie timer, power-down switches | cells/bias_gen.sch |
 | cm_loop | compensated sense and reference dividers, OTA, bleeders and sinks, power-down switches, 2 instances | cells/cm_loop.sch |
@@ -137,8 +142,10 @@ set-up on a fresh machine with the tools of this workplace.
 | `bash .ci/run` | the whole check that CI runs: packages, netlists, layout, the model, `make test`, then `signoff run` on every configuration in signoff/ |
 | `make model` | compiles model/farlow_mixer.va with OpenVAF into build/model/farlow_mixer.osdi |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (results in doc/crossings.rst) |
+| `make startup-records` | the 100 us supply ramp with en tied to vdd and the LO started 3 us after en, outside CI |
+| `make offset-studies` | the mismatch bench's checks on three samples and the offset sensitivity of each part, outside CI; `make datasheet` takes the offset split from it |
 | `make layout-plot` | regenerates doc/mixer_core_layout.png from the drawn core |
-| `make datasheet` | writes the datasheet's tables, plots and error budget and the results table above from the sign-off run in build/signoff (`RUN_FOLDER=` another folder) |
+| `make datasheet` | writes the datasheet's tables, plots and error budget, and the results and bench time tables above, from the sign-off run in build/signoff (`RUN_FOLDER=` another folder, `RUN_NAME=` the command that made it) |
 
 `make test` runs the measurement tests alone. The design has no clocked
 logic, so no logic bench, reset test or OpenROAD flow applies.
@@ -154,8 +161,9 @@ Every bench is a plain ngspice deck in bench/. The transient benches share
 bench/rig.spice and bench/fixtures.spice: RF from a source behind 50 ohm with
 100 fF of pad and wire, LO phases from 0 V to vdd with 40 ps edges through
 100 ohm, and the baseband filter input as 40 kohm to a 0.55 V virtual ground
-with 0.5 pF per side. RF is 2.44 GHz and LO 2.42 GHz, so a 50 ns window holds
-a whole number of RF, LO and IF periods and the FFT is coherent. A Python post
+with 0.5 pF per side. RF is 2.44 GHz and LO 2.42 GHz, both set once in
+bench/fixtures.spice, so a 50 ns window holds a whole number of RF, LO and IF
+periods and the FFT is coherent. A Python post
 step (farlow/post.py) reads the raw file of each run.
 
 The mixer gates are AC-coupled with a bias-path time constant of tens of
@@ -172,10 +180,10 @@ The benches are listed in the following table.
 | conversion | one transient at -40 dBm RF, at the corner's supply and again at 1.4 V | gain_db (I, Q), quadrature_deg, iq_gain_db, supply_ma, output_cm_v, lo_buffer_ma, lo_swing_pct, gate_swing_v, gate_high_v, lo_edge_ps |
 | compression | one transient, -40 dBm reference, then RF from -18 dBm in 6 dB and then 3 dB steps until both channels are 1.3 dB down | p1db_dbm (I, Q) |
 | noise | a transient for the gate levels and the gain, then .noise at 20 MHz at 16 frozen phases of one LO period | nf_dsb_db, nf_two_state_db, shares by group |
-| mismatch | each sample's own gate zero-current points by DC at 8 phases, one transient with RF, then LO alone | iq_gain_db, offset_i_mv, offset_q_mv |
+| mismatch | a short run that reads each gate, r and rg at 16 LO phases, three DC points a phase for each gate's zero, then one transient with the gates at their zeros: LO alone until 40 ns for the offset, RF from 40 ns for the I/Q gain | iq_gain_db, offset_i_mv, offset_q_mv, gate_start_mv |
 | stability | a transient for the gate levels, then .ac with the gates frozen and each loop broken by voltage and current injection | pm_deg, ugb_mhz (CM loops), shift_ugb_mhz, beta_loop_gain_db |
-| startup | supply ramp, gate settling from vss after en, en low from settled gates, en high again, LO at a twentieth of its rate | bias_ua, gate_settle_us, power_down_ua |
-| gate_bias | one coupler and its partner with the LO running, the gate mean stepped about vb_mix | gate_shift_mv, rg_mohm |
+| startup | a 1 us supply ramp with en tied to vdd and the LO held, en low from settled gates, en high again with the LO running at a twentieth of its rate; each gate's period means against its coupler's r 2 us after each tie release | bias_ua, gate_settle_us, tie_release_us, gate_offset_mv, power_down_ua |
+| gate_bias | one coupler and its partner with the LO running, the gate mean stepped about vb_mix, without RF and with a -18 dBm and a -10 dBm tone | gate_shift_mv, gate_shift_rf_mv, gate_shift_strong_mv, rg_mohm |
 | model | a command (model/bench.py): block runs that fit the Verilog-A model, then bench/conversion.sp on the transistors and the same tone on the model, a compression sweep and a two-tone test on the model | gain_error_db, gain_db, p1db_dbm, iip3_dbm and the fitted parameters |
 | model_fit | the same fit and the model's own conversion run, without the transistors' run | output_cm_v, gain_db and the fitted parameters |
 
@@ -211,5 +219,6 @@ prints its peak loop gain in place of a margin.
 | tests/ | pytest of the measurement code, its cases in tests/cases and the planted faults in tests/faults |
 | signoff/ | the two configurations, their locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs |
+| studies/, records/ | the configurations of the offset studies (`make offset-studies`) and the start-up records (`make startup-records`), outside CI |
 | model/ | the Verilog-A model, its fit (model/fit.py), the model bench (model/bench.py) and the bench's block decks |
-| doc/ | the datasheet with its generators (doc/datasheet.py, doc/budget.py) and plots, design review, design notes, noise attempts, crossings and the layout |
+| doc/ | the datasheet with its generators (doc/datasheet.py, doc/budget.py, doc/cpu.py) and plots, design review, design notes, the attempt records of the noise figure and the LO buffer swing, crossings and the layout |
