@@ -121,16 +121,17 @@ C {devices/lab_pin.sym} 220 680 0 0 {name=l62 lab=gate}
 C {devices/lab_pin.sym} 260 710 0 1 {name=l63 lab=out_n}
 C {devices/lab_pin.sym} 260 680 0 1 {name=l64 lab=vdd}
 T {bleeder} 300 720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 580 680 0 0 {name=R7 W=5.73 L=2.06 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 580 680 0 0 {name=R7 W=5.73 L=12.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 580 650 0 1 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 580 710 0 1 {name=l66 lab=source_p}
 C {devices/lab_pin.sym} 560 680 0 0 {name=l67 lab=vss}
-T {120 ohm, cuts the bleeder noise current by about a third} 640 720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 920 680 0 0 {name=R8 W=5.73 L=2.06 model=res_high_po spiceprefix=X mult=1}
+T {186 ohm at tt as four segments (R7, R13 to R15), cuts the bleeder noise current by about a third.
+Four heads in parallel cut the head draw's share of the offset to an eighth} 640 720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 920 680 0 0 {name=R8 W=5.73 L=12.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 920 650 0 1 {name=l68 lab=vdd}
 C {devices/lab_pin.sym} 920 710 0 1 {name=l69 lab=source_n}
 C {devices/lab_pin.sym} 900 680 0 0 {name=l70 lab=vss}
-T {120 ohm} 980 720 0 0 0.15 0.15 {}
+T {four segments with R16 to R18} 980 720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 680 0 0 {name=M10 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 650 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 1240 680 0 0 {name=l72 lab=en}
@@ -199,3 +200,33 @@ C {devices/lab_pin.sym} 900 1200 0 0 {name=l112 lab=en_b}
 C {devices/lab_pin.sym} 940 1230 0 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 940 1200 0 1 {name=l114 lab=vss}
 T {sinks off in power-down} 980 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -100 1460 0 0 {name=R13 W=5.73 L=12.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -100 1430 0 1 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} -100 1490 0 1 {name=l116 lab=source_p}
+C {devices/lab_pin.sym} -120 1460 0 0 {name=l117 lab=vss}
+T {segment of R7} -40 1500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 240 1460 0 0 {name=R14 W=5.73 L=12.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 240 1430 0 1 {name=l118 lab=vdd}
+C {devices/lab_pin.sym} 240 1490 0 1 {name=l119 lab=source_p}
+C {devices/lab_pin.sym} 220 1460 0 0 {name=l120 lab=vss}
+T {segment of R7} 300 1500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 580 1460 0 0 {name=R15 W=5.73 L=12.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 580 1430 0 1 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} 580 1490 0 1 {name=l122 lab=source_p}
+C {devices/lab_pin.sym} 560 1460 0 0 {name=l123 lab=vss}
+T {segment of R7} 640 1500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 920 1460 0 0 {name=R16 W=5.73 L=12.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 920 1430 0 1 {name=l124 lab=vdd}
+C {devices/lab_pin.sym} 920 1490 0 1 {name=l125 lab=source_n}
+C {devices/lab_pin.sym} 900 1460 0 0 {name=l126 lab=vss}
+T {segment of R8} 980 1500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1460 0 0 {name=R17 W=5.73 L=12.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 1430 0 1 {name=l127 lab=vdd}
+C {devices/lab_pin.sym} 1260 1490 0 1 {name=l128 lab=source_n}
+C {devices/lab_pin.sym} 1240 1460 0 0 {name=l129 lab=vss}
+T {segment of R8} 1320 1500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1460 0 0 {name=R18 W=5.73 L=12.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1430 0 1 {name=l130 lab=vdd}
+C {devices/lab_pin.sym} 1600 1490 0 1 {name=l131 lab=source_n}
+C {devices/lab_pin.sym} 1580 1460 0 0 {name=l132 lab=vss}
+T {segment of R8} 1660 1500 0 0 0.15 0.15 {}
