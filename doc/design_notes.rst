@@ -737,6 +737,115 @@ and doubling the mixer device area would cut the devices' part to 15 mV at
 tt, which the 10 mA supply does not allow with today's LO buffers. Reaching
 22 mV a channel at ff_cold needs both.
 
+5.1 Bleeder degeneration resistors
+----------------------------------
+
+Each bleeder degeneration resistor of cm_loop is four parallel res_high_po
+segments of W=5.73, L=12.17 (R7 with R13 to R15 on source_p, R8 with R16 to
+R18 on source_n). The kit model draws the contact head of every instance once,
+and in a single W=5.73, L=2.06 instance that head (59 ohm, 2.6% sigma) was the
+larger part of the resistor's sigma. Four heads in parallel each move the
+total by a sixteenth of their own change, and their draws add in quadrature,
+so the head's share of the total sigma falls to an eighth. The segment length
+holds the total resistance. With the kit's tt library, one operating point
+deck gave 186.4 ohm for the four segments against 186.5 ohm for the single
+instance. The schematic text had called the single instance 120 ohm, while
+the kit model gives 186 ohm at tt, and the text now gives the model's figure.
+
+The offset sensitivity study (``signoff sim studies/offset.toml
+offset_sensitivity --corner tt,ff_cold --samples 0 -j 2`` on 00a2a84,
+schematic blocks with the extracted core) steps the body of one segment (R7)
+by 1%. Its figures and the part that follows from them are listed in the
+following table. The part is the root of eight segments (four a side) times
+the segment's offset per ohm times its sigma (body and head drawn apart, as
+doc/budget.py takes them). The former part is that of doc/offset_budget.rst.
+doc/budget.py still takes the bleeder resistor as one W=5.73, L=2.06
+instance a side, so it must be given the segment count and length before the
+offset budget is generated again.
+
+=========  ===============  =============  ===========  ===========  ==========
+Corner     Offset per ohm   Segment body   Segment      Part, 1      Former
+           of one segment   and head       sigma        sigma        part
+=========  ===============  =============  ===========  ===========  ==========
+tt         -0.309 mV        704 / 59 ohm   2.33 ohm     2.0 mV       12.3 mV
+ff_cold    -0.350 mV        602 / 52 ohm   2.01 ohm     2.0 mV       12.1 mV
+=========  ===============  =============  ===========  ===========  ==========
+
+One segment's ohm moves the offset by a sixteenth of what one ohm of the whole
+resistor moved before (about 5 mV), as the parallel connection gives. The
+study was not run at ss_cold, where the former part was 1.6 mV.
+
+The change costs nothing that the conversion and stability benches show at tt
+(``signoff sim signoff/farlow.toml conversion --corner tt --samples 0 -j 2``
+and ``signoff sim signoff/farlow.toml stability --corner tt,ss_cold
+--samples 0 -j 2`` on 00a2a84). The figures are listed in the following
+table, against those of the single instance given in section 6.2.
+
+=====================  ===========  ===========
+Figure at tt           Segments     Single
+=====================  ===========  ===========
+Gain                   11.70 dB     11.69 dB
+Gain at 1.4 V          10.98 dB     10.98 dB
+Supply current         9.746 mA     9.746 mA
+Output CM              0.541 V      0.541 V
+Output CM at 1.4 V     0.531 V      0.531 V
+CM phase margin        62.7 deg     62.7 deg
+CM crossover           33.3 MHz     33.3 MHz
+=====================  ===========  ===========
+
+*Stability transient stops at ss_cold.* With the segments, the stability
+bench at ss_cold stopped 3.76 ns into its transient with a time step too
+small at xbias.kick, the start-up node of bias_gen, so cm_phase_margin and
+cm_crossover have no figure there. The operating point printed in its log is
+that of the single instance to the printed digits, and the same bench on a
+copy of 32e9132 (single instance) gave 60.1 deg and 17.3 MHz.
+The same deck run by hand with every segment at L=12.16 and at L=12.18
+finished and gave a phase margin of 60.8 deg with a crossover of 15.8 MHz
+(I loop, 61.0 deg and 15.5 MHz for Q). The stop is therefore numerical and
+not a loss of margin. The time step collapsed at the start-up node of
+bias_gen, so the fix belongs there or in the bench's transient, not in the
+bleeder. Until then the stability rows have no figure at ss_cold on this
+design, and the row stands open. The hand runs also read vb_mix 4 mV and vbp
+13 mV higher over 30 to 50 ns than the run on 32e9132, which suggests that
+the start-up path is still settling in that window at ss_cold. This was not
+checked further.
+
+The planted bypass fault (tests/faults/cm_bypass_foot.patch) touches lines
+31 and 35 of the schematic, which did not move, and it still applies to a
+copy with ``patch -p1 --dry-run``. It was not rerun.
+The mismatch bench was then run with the segments at ff_cold and at tt
+(``signoff sim signoff/farlow.toml mismatch --corner C --samples 20 -j 2`` on
+00a2a84, one corner at a time, schematic blocks with the extracted core). The
+figures are listed in the following table, as the mean and the mean less and
+plus 3 sigma (sample deviation) of the samples that gave figures. ss_cold was
+not rerun, and its figures with the single instance are those of section 5.
+
+=========  =================  =======================  ======================  ======================
+Corner     Samples measured   iq_gain_db               offset_i_mv             offset_q_mv
+=========  =================  =======================  ======================  ======================
+tt         19 of 20           -0.00 (-0.25 to 0.25)    2.6 (-62.8 to 68.1)     -4.9 (-76.8 to 66.9)
+ff_cold    20 of 20           -0.00 (-0.24 to 0.23)    2.1 (-63.9 to 68.1)     -5.8 (-79.5 to 67.9)
+=========  =================  =======================  ======================  ======================
+
+At ff_cold the three rows are met, where offset_q read -106.1 to 80.9 mV with
+the single instance. At tt sample 4 again gave no figure (false vctl at the
+short run's operating point, vctl at -0.19 V and vb_mix at 0.650 V, as in
+section 5), so signoff judges none of the three rows there, although the 19
+measured samples are within every limit. The seeds are those of the former
+runs, and the Q sigma fell from 30.3 to 23.9 mV at tt and from 31.2 to
+24.6 mV at ff_cold, while the Q mean moved from -11.4 to -4.9 mV and from
+-12.6 to -5.8 mV. Part of the former Q mean was therefore the draw of the
+bleeder resistors in these seeds.
+
+With the sensitivity figures above and the gate shifts of these samples, the
+split predicts 22.6 mV (I) and 22.7 mV (Q) at tt, against 21.8 and 23.9 mV
+measured, and 25.0 and 24.9 mV at ff_cold, against 22.0 and 24.6 mV. The
+mixer devices now give 21 to 22 mV of it, the gate means 6.6 mV at tt and
+9.5 mV at ff_cold, and the bleeder thresholds 4.3 to 4.6 mV. Every part of
+cm_loop together gives 5.5 to 5.9 mV, so no further change in that cell can
+move the sigma by more than about 1 mV. The next part that can move is the
+gate means, which belong to the gate bias path.
+
 6 LO buffers, common mode and crossings
 =======================================
 
