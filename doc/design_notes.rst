@@ -1014,3 +1014,54 @@ bleeders would raise R_eff, but their gates already dominate the OTA's output
 node, and by a hand estimate twice their gate area would take the crossover
 at ss_cold under 10 MHz. The buffers 1.4 times stronger gave 11.23 dB at tt and 1.4 V, at the
 supply cost given above.
+
+6.3 Crossings
+-------------
+
+The failures below were met in the crossing run on 252e61c (``make -j 2
+crossings CROSSING_OUT=/tmp/cross2/crossings``), whose figures are given in
+Crossings, section 1. The figures are from the schematic blocks with the
+extracted mixer core. The gate levels quoted beside the bench's own
+check are period means over the LO taken from the same run's startup record.
+None of the four has been mended yet.
+
+*Tie release step at ss, -40 C, 1.98 V.* At ss_cold_high_supply the check
+after a rising en found qb1 -18.54 mV from its r, 2.60 us after the tie
+released. While tied every gate stood about -3.5 mV from its r. At the release
+four gates stepped to -10.4 to -10.6 mV and the other four to -17.9 to
+-18.5 mV, and each held that level to the check because a released gate
+returns only through R_G. The two groups follow the LO phase at the release,
+as the charge injection of the tie switch does at tt (section 4.4), but the
+step is about twice as large here. The supply-ramp check there passed, with
+every gate within 3.4 mV of its r. A smaller step needs a smaller or slower
+switching tie, which is a change to bias_gen and gate_coupler and was not
+tried.
+
+*Tie at ss, -40 C, 1.4 V, passives low.* At ss_cold_passives_low the gates
+stood +33.5 to +34.4 mV above r during the tie that followed the rising en and
++23.0 to +25.1 mV after it, so the check found ia2 +25.36 mV from its r. This
+is the rectification across the tie that misses gate_settling at ss_cold
+(section 4.4), with the passives at their low end. The supply-ramp check
+passed, within 2.8 mV.
+
+*Tie outlasting the bench at ff, -40 C, 1.4 V, passives high.* At
+ff_cold_passives_high_low_supply the tie after the rising en lasted 3.59 us,
+against 1.42 us at ff_cold and 2.70 us at ff_cold_passives_high. The bias
+current there is the lowest of the crossings (7.16 uA) and the timer's MIM is
+at its high end, which both lengthen the tie, but the cause was not isolated
+further. The bench's record ends 3.8 us after en, so its check window started
+0.045 us after the release and the post step refused it. The gates stood +26
+to +29 mV above r at the release with the LO running, the same sign as the
+rectification at ss_cold, so a longer record would most likely fail the check
+as well. The supply-ramp tie released 14.6 us after the start of the ramp, and the
+supply-ramp check passed within 1.0 mV.
+
+*Stability transient at ff, -40 C, 1.4 V, passives high.* At
+ff_cold_passives_high_low_supply the stability bench's transient stopped at
+1.4 fs with a timestep too small at the branch of v_inj_shift, the break in
+bias_gen's shift loop, after an operating point that needed gmin stepping. The
+same bench finished at this crossing on d388db0, before the gate bias path was
+redesigned, and the bench has not changed since, so the new bias_gen or
+gate_coupler sets the operating point that the transient cannot leave. Which
+part does is not found, and the run was not repeated with other solver
+options.
