@@ -303,7 +303,10 @@ d388db0 (64.5 degrees, 16.0 MHz) and now stops at 1.4 fs with a timestep too
 small at the branch of v_inj_shift, the break in bias_gen's shift loop. Its
 operating point needed gmin stepping. The bench did not change between the
 two runs, while bias_gen and gate_coupler took the new gate bias path, and
-which part of it trips the transient is not found (design notes, section 6.3).
+which part of it trips the transient is not found. A hand run of the same
+deck with every node shunted by 1 Gohm went through (design notes,
+section 6.3), which points at a node of very high impedance, but the shunt
+loads the gate bias path, so its figures are not recorded here.
 
 gate_settle_us now reads 11.1 to 13.8 us where it read 0.96 to 1.71 us. The
 bench now checks the supply ramp as well as the rising en, and after a ramp

@@ -1063,5 +1063,9 @@ bias_gen's shift loop, after an operating point that needed gmin stepping. The
 same bench finished at this crossing on d388db0, before the gate bias path was
 redesigned, and the bench has not changed since, so the new bias_gen or
 gate_coupler sets the operating point that the transient cannot leave. Which
-part does is not found, and the run was not repeated with other solver
-options.
+part does is not found. A copy of the run's deck with ``.option rshunt=1e9``
+in place of 1e12, run by hand with ``ngspice -b``, went through and gave
+64.4 degrees and 17.3 MHz, so a node of very high impedance at t = 0 is the
+likely trigger. A 1 Gohm shunt on every node also loads the gate bias path
+(R_G is 267 Mohm there), so those figures are not taken for the rows, and
+the bench was not changed.
