@@ -1085,7 +1085,7 @@ the OTA's gain near 28 dB (input pair L=0.25, load L=1), that excursion took
 lower gate, so the OTA's gain set the error rather than the bleeders' size.
 The input pair was lengthened to L=0.5 at W=32 and the load to L=2
 at W=8, which raised the loop's DC gain to about 42 dB, and the deck then read
-0.5235 V. The input pair alone at L=0.5 gave 0.518 V. The crossing run on d388db0 (doc/crossings.rst)
+0.5235 V. The input pair alone at L=0.5 gave 0.518 V. The crossing run on d388db0 (the crossings record)
 reads 0.523 V there.
 
 *Headroom of the OTA tail.* The longer input pair raises the tail node to
