@@ -23,6 +23,7 @@ NOISE_GROUPS    = ("mixer_flicker", "mixer_thermal", "bleeders", "rl", "rg")
 OFFSET_BUDGET_MV = (("mixer devices", 65), ("bleeders", 40), ("gate means, four gates at 3 mV", 32),
                     ("R_L", 10))
 OFFSET_CORNERS   = ("tt", "ss_cold", "ff_cold")
+BLEEDER_SEGMENTS = 4
 GATES            = ("ia1", "ia2", "ib1", "ib2", "qa1", "qa2", "qb1", "qb2")
 
 # ------------------------------------------------------------------------------
@@ -212,7 +213,7 @@ def offset_split(sensitivity_run, mismatch_run, corner):
     figure = lambda name: need(values, name, path)
     shift = gate_shift_sigma(mismatch_run, corner)
     resistor = {part: poly_sigma(figure(f"{part}_body_ohm"), figure(f"{part}_head_ohm"), width, length)
-                for part, width, length in (("rl", 5.73, 29.4), ("bleeder_res", 5.73, 2.06), ("sink_res", 5.73, 5.67))}
+                for part, width, length in (("rl", 5.73, 29.4), ("bleeder_res", 5.73, 12.17), ("sink_res", 5.73, 5.67))}
 
     split = {}
     for channel, gate_a in (("I", "gate_a_i_v_per_v"), ("Q", "gate_a_q_v_per_v")):
@@ -221,7 +222,8 @@ def offset_split(sensitivity_run, mismatch_run, corner):
             "mixer devices":    np.sqrt(gates) * MIXER_DEVICE_SIGMA,
             "gate means":       np.sqrt(gates) * shift,
             "bleeders":         np.sqrt(2) * abs(figure("bleeder_i_v_per_v")) * pfet_sigma(640, 0.25),
-            "bleeder resistors": np.sqrt(2) * abs(figure("bleeder_res_q_v_per_ohm")) * resistor["bleeder_res"],
+            "bleeder resistors": np.sqrt(2 * BLEEDER_SEGMENTS) * abs(figure("bleeder_res_q_v_per_ohm"))
+                                 * resistor["bleeder_res"],
             "sinks":            np.sqrt(2) * abs(figure("sink_q_v_per_v")) * nfet_sigma(80, 0.5),
             "sink resistors":   np.sqrt(2) * abs(figure("sink_res_i_v_per_ohm")) * resistor["sink_res"],
             "R_L":              np.sqrt(8) * abs(figure("rl_i_v_per_ohm")) * resistor["rl"],

@@ -6,8 +6,7 @@
 ===========
 
 Each block's shortest bench was run once at the crossings of the
-specification's ranges, outside CI, by ``make -j 2 crossings
-CROSSING_OUT=/tmp/cross2/crossings`` on commit 252e61c. The target runs
+specification's ranges, outside CI, by ``make -j 2 crossings`` on commit 252e61c. The target runs
 ``signoff sim crossings/farlow_crossings.toml BENCH --corner CROSSING
 --samples 0 -j 1`` for each bench and crossing, two at a time. The figures are
 from the schematic blocks (bias_gen, lo_buffer, gate_coupler, cm_loop) with

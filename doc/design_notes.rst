@@ -1128,7 +1128,7 @@ supply cost given above.
 -------------
 
 The failures below were met in the crossing run on 252e61c (``make -j 2
-crossings CROSSING_OUT=/tmp/cross2/crossings``), whose figures are given in
+crossings``), whose figures are given in
 Crossings, section 1. The figures are from the schematic blocks with the
 extracted mixer core. The gate levels quoted beside the bench's own
 check are period means over the LO taken from the same run's startup record.
