@@ -27,7 +27,10 @@ The gate bias vb_mix comes from a beta multiplier whose resistor is
 res_high_po like the loads, through a replica of one mixer unit held at the
 gate's LO-high level, so gm·R_L tracks over process, supply and temperature.
 Each gate is biased through R_G, an nfet in weak inversion whose far end and
-gate follow the LO. A PMOS-input five-transistor OTA in each channel holds the
+gate follow the LO. Its gate also carries half the gate's RF share, so that
+its current is odd in the RF across it and a strong tone moves the gate mean
+little. A start-up tie holds every gate at its level after each rising en
+(section 6). A PMOS-input five-transistor OTA in each channel holds the
 baseband common mode at vref_cm through PMOS bleeders and NMOS sinks. The
 signal flow is shown below.
 

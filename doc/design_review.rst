@@ -313,3 +313,23 @@ DR-22 to DR-26 are that reader's findings.
        ff, -40 C, 1.98 V, resistors high.
      - output_common_mode rows and the crossing runs
      - met at every corner; 0.496 V at one crossing (pending)
+
+1.4 Review of the design as built
+---------------------------------
+
+The design as built on commit 898fb56 was read by one reviewer with the
+specification, the plan and the project, and each finding was run at tt on a
+copy with one bench edited. A second reader then checked the revised gate
+bias plan by hand calculation and found DR-32 to DR-35. Status gives the
+result in the sign-off run recorded in the README, or in the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 21 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
