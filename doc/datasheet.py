@@ -872,6 +872,9 @@ def read_shares(run_folder, corners):
             continue
         log = run_log(folder)
         found = printed(log, r"share_\w+_pct")
+        # a run that its post step refused gives no figure, and the plot names its corner as such
+        if not found and re.search(r"(?m)^error:", log.read_text(errors="replace")):
+            continue
         if not found:
             raise DatasheetError(f"{log}: the noise run printed no share_*_pct lines")
         shares[corner] = {name[len("share_"):-len("_pct")]: value for name, value in found}

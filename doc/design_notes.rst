@@ -1178,3 +1178,18 @@ in place of 1e12, run by hand with ``ngspice -b``, went through and gave
 likely trigger. A 1 Gohm shunt on every node also loads the gate bias path
 (R_G is 267 Mohm there), so those figures are not taken for the rows, and
 the bench was not changed.
+
+7 Reports and CI
+================
+
+*A refused noise run stopped the datasheet.* In the CI run on ad65335 the
+noise bench's post step refused the ff_hot run, and doc/datasheet.py and
+doc/budget.py then stopped on its missing share lines, so no tables were
+written. Both now leave out a corner whose post step printed an error, and
+name it as having no figure in the plot and the budget.
+
+*CPU minutes read as zero.* .ci/run took the children's CPU time from bash's
+times inside a command substitution, which runs in a subshell that has no
+children, and it printed 0 CPU minutes for that run. times now writes to a
+file from the script's own shell. The bench table of the README comes from
+doc/cpu.py, which reads each run's folder.

@@ -333,3 +333,106 @@ result in the sign-off run recorded in the README, or in the run named.
      - Fix
      - Covered by
      - Status
+   * - DR-27
+     - tt, the LO started 3 us after en: the four gates whose buffer was held
+       low stood +229 mV above vb_mix 3 us later and did not move, because R_G
+       conducts exponentially one way and saturates near V_T/R_G the other.
+     - blocker
+     - R_G's gate carries half the gate's RF share, so R_G is odd in the RF,
+       but not in a slow displacement. The tie fires on every rising en, and
+       the datasheet states the sequence: the LO runs before en rises, and en
+       falls whenever the LO stops.
+     - make startup-records (late LO record); the datasheet's sequence; pending
+       gate_bias_slow_displacement
+     - open: the late-LO record on 3e45f79 left the gates 212 to 214 mV above r
+       3.3 us after the LO started (pending gate_bias_slow_displacement)
+   * - DR-28
+     - tt, en following a 20 us supply ramp: the tie timer, an RC from en, made
+       no pulse, and gia1 stayed 0.66 V under vb_mix for about a millisecond.
+     - blocker
+     - The tie's timer is charged from the beta multiplier's current, so the
+       pulse starts once the bias runs, whatever the ramp.
+     - startup bench (1 us ramp, en tied to vdd) at every corner; make startup-
+       records (100 us ramp)
+     - met in CI at four corners: the tie fired after the 1 us ramp with en
+       tied to vdd (release 6.2 to 15.6 us, gates within 4.5 mV of r); at
+       ss_cold the ramp check passed but the run has no figure (pending
+       gate_settling); the 100 us ramp record is not finished (pending
+       startup_ramp_record)
+   * - DR-29
+     - every corner: the settling figure took each gate's own final mean over a
+       record that ended 6 us after en, so a gate 0.2 V off passed.
+     - major
+     - Each gate's period means are compared with its coupler's r, held at
+       vb_mix by R_X, 2 us after each tie release, where a released gate can
+       only relax toward its level. farlow/settle.py refuses a gate that is
+       still moving.
+     - gate_settling row; tests/test_settle.py with a slowly relaxing gate that
+       must fail
+     - met: the check fails a gate more than 10 mV from r (ss_cold, 45 mV, in
+       CI), and its test with a relaxing gate fails as it must
+   * - DR-30
+     - tt, a 2.44 GHz tone on rf: R_G rectified it, and the gate's zero-current
+       mean rose by 13.4 mV at -18 dBm and 62.3 mV at -10 dBm. Compression read
+       its P1dB with the gates pinned at vb_mix.
+     - major
+     - C_RG puts about half the gate's RF share on R_G's gate, so that R_G's
+       current is odd in the RF across it. The compression steps still start
+       from the gate level without RF.
+     - gate_bias bench with a -18 dBm tone, row gate_bias_shift_rf (10 mV at
+       every corner); pending compression_steady_gate
+     - partly met: gate_bias_shift_rf -0.69 mV at tt and -0.57 to 1.56 mV over
+       the corners in CI; compression steps still start from the level without
+       RF (pending compression_steady_gate)
+   * - DR-31
+     - the CI run on 898fb56 took 537 CPU minutes, 331 of them in the mismatch
+       bench, whose ss_cold operating points converged only through the
+       transient fallback and 7 of whose 20 ss_cold samples were unsettled.
+     - major
+     - One transient a mismatch sample with the offset from an LO-alone window
+       before RF, three DC points a phase, a 4 ps step ceiling checked against
+       2 ps, and vb_mix and vctl held in the DC points. gate_bias and startup
+       were shortened.
+     - the CPU table of the README and the minutes that .ci/run prints
+     - open: 47 minutes and 359 run-minutes in the CI run on ad65335, mismatch
+       131 (pending ci_time)
+   * - DR-32
+     - tt, a 100 us ramp with en tied to vdd: a tie timed from bias-ready ends
+       with 0.75 V of ramp to come, and the gates end the ramp 0.11 to 0.17 V
+       off.
+     - blocker
+     - 1.9 pF of MIM from vdd into a diode holds the tie's timer in reset while
+       vdd rises, so the pulse ends a fixed time after the ramp.
+     - startup bench (1 us ramp); make startup-records (100 us ramp)
+     - met for the 1 us ramp in CI at four corners; the 100 us ramp record is
+       not finished (pending startup_ramp_record)
+   * - DR-33
+     - tt: the supply budget assumed the 8 um2 gate network and the noise
+       budget the 16 um2 one.
+     - blocker
+     - The budgets hold the design as built. The noise row stands out of reach
+       with three records, and the gate network's additions come out of the
+       0.27 mA left.
+     - supply_current row; noise_figure row with its out_of_reach records
+     - met: supply 9.76 mA at tt in CI; noise_figure printed as out of reach,
+       21.2 to 25.2 dB
+   * - DR-34
+     - tt: carrying the RF onto r and rg would need about 80 fF at r, 38 fF
+       more on each LO buffer and 158 fF on rf.
+     - major
+     - R_G's gate alone takes the RF, through C_RG, a MIM of 1.9 x 1.9 um a
+       coupler, so the LO load and rf hardly change.
+     - gate_bias_shift_rf row; supply_current row; noise_figure row
+     - met: C_RG is a 1.9 um MIM; supply rose from 9.73 to 9.76 mA at tt and
+       the noise estimate at tt
+       from 22.54 to 22.52 dB
+   * - DR-35
+     - startup records reaching 20 us past each event would take 400 to 900 CPU
+       minutes, and 60 mismatch transients at the old step at least 114.
+     - major
+     - Each gate is checked 2 us after the tie releases. The 100 us ramp and
+       the late LO run outside CI. The mismatch transient runs at a 4 ps
+       ceiling.
+     - the CPU table of the README
+     - open: startup 24.5 and mismatch 131.4 run-minutes in the README's table
+       (pending ci_time)

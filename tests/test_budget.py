@@ -165,3 +165,11 @@ def test_sample_stopped_by_its_deck_counts_as_refused(run, tmp_path):
     module = load_budget()
     split, shift = module.offset_split(run / "sensitivity", run, "tt")
     assert split["I"]["samples"] == 2
+
+
+def test_refused_noise_corner_is_named_and_left_out(run, tmp_path):
+    (run / "spec" / "noise" / "ff_hot" / "post.log").write_text("error: the output noise of the phases spans\n")
+    out = tmp_path / "budget.rst"
+    done = budget(run, out)
+    assert done.returncode == 0, done.stderr
+    assert "The post step refused the run at ff_hot, so it gives no figure there." in out.read_text()
