@@ -32,6 +32,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from farlow import post, raw                     # noqa: E402
+sys.path.insert(0, str(ROOT / "doc"))
+import markers                                   # noqa: E402
 from farlow.tone import MeasurementError         # noqa: E402
 
 CONFIGURATIONS  = ("farlow", "core")
@@ -655,13 +657,10 @@ def results(rows, run_name, revision, verdicts):
 
 
 def rewrite_readme(path, block):
-    text = Path(path).read_text()
-    if text.count(RESULTS_START) != 1 or text.count(RESULTS_END) != 1:
-        raise DatasheetError(f"{path}: the results markers are not there exactly once")
-    start, end = text.index(RESULTS_START), text.index(RESULTS_END) + len(RESULTS_END)
-    if end < start:
-        raise DatasheetError(f"{path}: the end-of-results marker comes first")
-    Path(path).write_text(text[:start] + block + text[end:])
+    try:
+        markers.replace_block(path, block, RESULTS_START, RESULTS_END)
+    except markers.MarkerError as error:
+        raise DatasheetError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
