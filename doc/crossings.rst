@@ -244,7 +244,7 @@ At ss_cold_high_supply the tie's release steps the gates down by about 7 mV
 for one LO phase and 15 mV for the other, against 7.4 mV at tt for the gates
 whose LO was high. At
 ss_cold_passives_low the gates stand about 34 mV above r during the tie, the
-rectification that misses gate_settling at the ss_cold corner. At
+offset that also misses gate_settling at the ss_cold corner. At
 ff_cold_passives_high_low_supply the tie after en outlasts the bench's record
 of 3.8 us, so the check cannot be placed, and the gates stand +26 to +29 mV
 above r at the release. Each is described in the design notes, section 6.3.

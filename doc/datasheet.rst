@@ -214,23 +214,42 @@ of 14 us or more. After every rising en a start-up tie therefore holds each
 gate at its coupler's bootstrap node r, which R_X holds at vb_mix, through
 200 kohm and a transmission gate. The tie's timer is a 62 fF MIM charged from
 the beta multiplier's current, so the pulse starts only once the bias runs.
-While vdd still rises, a MIM from vdd into a diode holds the timer in reset,
-so after a slow supply ramp with en tied to vdd the pulse ends a fixed time
-after the ramp. The tie lasts about 1.2 to 2.8 us after a rising en. With en
-low every block is powered down and every gate is pulled to vss.
+With en low every block is powered down and every gate is pulled to vss.
+
+With the bias already settled, the tie lasts about 1.2 to 2.8 us after a
+rising en. A rising en soon after power-up gives a longer tie, and the gates
+are released, with their release step, correspondingly later. The ramp
+detector described below is drained by a sink mirrored from vbp, which is off
+while en is low, so after power-up with en low the detector still holds the
+timer when en rises.
+
+While vdd rises, the displacement current of a 1.9 pF MIM from vdd into a
+diode, the ramp detector, holds the timer in reset. A fast ramp gives enough
+current for this. After a 1 us supply ramp with en tied to vdd the tie ended
+5.2 to 14.6 us after the ramp at the five corners. A slower ramp gives less
+current, and the tie can then end before the ramp does. The rest of the ramp
+then lifts the gates through C_LO wherever the LO runs, and such a gate
+returns only through R_G, as described below. With a supply ramp slower than
+1 us, en must therefore rise once vdd has settled.
+
+The tie times above are from the startup bench on commit db9bcda, whole
+circuit with the extracted core (design notes, section 4.2). The startup
+bench runs no slower ramp, and it raises en only once the bias has settled.
 
 The design needs the following sequence.
 
 1. The LO runs before en rises. The benches start it at least 100 ns before.
 2. en is taken low whenever the LO stops, and raised again once the LO runs.
-3. en may be tied to vdd. The supply ramp then fires the tie once the bias
-   runs, and the tie ends a fixed time after the ramp.
+3. en may be tied to vdd where vdd ramps from 0 V in 1 us, the ramp of the
+   startup bench. The ramp then fires the tie once the bias runs, and the tie
+   ends after the ramp. After a slower ramp, en must rise once vdd has
+   settled.
 
 A gate that an event pushes up while the tie is open (the LO started after
-en, for example) returns only through R_G, whose current saturates near
-V_T/R_G in that direction, and it stays some 0.2 V off for about a
-millisecond. The sequence above avoids that case, which is listed in
-section 11.
+en, or the rest of a slow supply ramp after the tie has ended, for example)
+returns only through R_G, whose current saturates near V_T/R_G in that
+direction, and it stays some 0.2 V off for about a millisecond. The sequence
+above avoids that case, which is listed in section 11.
 
 The startup bench ramps vdd from 0 V in 1 us with en tied to vdd and the LO
 held. It then takes en low from settled gates and raises it again with the LO
@@ -240,8 +259,19 @@ release, where a released gate can only relax toward its level, and a gate
 more than 10 mV off at that check fails. The bias current after the ramp
 (bias_startup), the time from each event to the check that every gate passes
 (gate_settling) and the supply current with en low, with the baseband filter
-model powered down too (power_down_current), are given at every corner in
-the table of section 4.
+model powered down too (power_down_current), are given in the table of
+section 4 at every corner where the run gave them.
+
+At ss_cold the gates stand off r after the tie that follows a rising en, and
+the check fails there (section 11). A run of the whole circuit with the LO at
+its full rate (2.42 GHz, 40 ps edges through 100 ohm, en rising with the LO
+running), which is not one of the project's benches, left the gates standing
+off r after the tie at ss_cold as well, so the bench's slowed LO is not the
+cause. The conversion and compression benches start every gate at its running
+level, so the ss_cold gain and compression figures of section 4 are those of
+settled gates, and they hold once the gates have settled. In the microseconds
+after the tie, before R_G has settled the gates, the gain and compression at
+ss_cold differ from them.
 
 7 Error budget
 ==============

@@ -722,7 +722,8 @@ ss_cold, where the timer current is largest. The detector sees a ramp of
 slope S only while S times C5 exceeds the sink, and it drains at about the
 sink over C5 after the ramp, so a faster release would lose the 100 us ramp.
 The sink is off with en low, so the first tie after a power-up with en low
-lasts up to 4 us more.
+lasts longer, by up to 4 us in that bench of bias_gen alone. No bench of the
+whole circuit raises en soon after power-up.
 
 *Shift spread at ff_cold.* With the RF share on rg and the transmission
 gate, sigma of the shift without RF at ff_cold rose to 0.81 mV against
@@ -738,14 +739,14 @@ read 22 to 32 mV from r. The check therefore stays at the slow rate, over the
 last 20 periods, against each coupler's own r.
 
 *Tie at ss_cold.* At 1.4 V and -40 C neither tie device conducts well near
-0.7 V. MT conducts in the LO-low phase and MTP hardly at all, and at the
-slowed LO r droops by about 40% between edges, so about 0.1 V of LO stands
-across the tie path and the tie rectifies it. The gates stood up to 45 mV
-above r 2.4 us after the 1.2 us tie that followed the rising en with the LO
-running, so gate_settling is not met at ss_cold and the startup run there
-gives no figure. At 2.42 GHz the residual across the tie is a few percent of
-the swing, but no full-rate record of the tie was run, so the miss stands
-until one is.
+0.7 V. MT conducts in the LO-low phase and MTP hardly at all. The gates stood
+up to 45 mV above r 2.4 us after the 1.2 us tie that followed the rising en
+with the LO running, so gate_settling is not met at ss_cold and the startup
+run there gives no figure. The bench's LO is slowed twenty times, and at that
+rate r droops by about 40% between edges. A run of the whole circuit with the
+LO at its full rate, which is not one of the project's benches, also left the
+gates standing off r after the tie at ss_cold, so the slowed LO is not the
+cause. The cause is not isolated.
 
 5 Mismatch and offset
 =====================
@@ -1149,7 +1150,7 @@ tried.
 *Tie at ss, -40 C, 1.4 V, passives low.* At ss_cold_passives_low the gates
 stood +33.5 to +34.4 mV above r during the tie that followed the rising en and
 +23.0 to +25.1 mV after it, so the check found ia2 +25.36 mV from its r. This
-is the rectification across the tie that misses gate_settling at ss_cold
+is the offset after the tie that also misses gate_settling at ss_cold
 (section 4.4), with the passives at their low end. The supply-ramp check
 passed, within 2.8 mV.
 
@@ -1161,8 +1162,8 @@ at its high end, which both lengthen the tie, but the cause was not isolated
 further. The bench's record ends 3.8 us after en, so its check window started
 0.045 us after the release and the post step refused it. The gates stood +26
 to +29 mV above r at the release with the LO running, the same sign as the
-rectification at ss_cold, so a longer record would most likely fail the check
-as well. The supply-ramp tie released 14.6 us after the start of the ramp, and the
+offset at ss_cold, so a longer record would most likely fail the check as
+well. The supply-ramp tie released 14.6 us after the start of the ramp, and the
 supply-ramp check passed within 1.0 mV.
 
 *Stability transient at ff, -40 C, 1.4 V, passives high.* At

@@ -402,7 +402,8 @@ result in the sign-off run recorded in the README, or in the run named.
        off.
      - blocker
      - 1.9 pF of MIM from vdd into a diode holds the tie's timer in reset while
-       vdd rises, so the pulse ends a fixed time after the ramp.
+       vdd rises fast enough, so after a 1 us ramp the pulse ends after the
+       ramp.
      - startup bench (1 us ramp); make startup-records (100 us ramp)
      - met for the 1 us ramp in CI at four corners; the 100 us ramp record is
        not finished (pending startup_ramp_record)
@@ -436,3 +437,10 @@ result in the sign-off run recorded in the README, or in the run named.
      - the CPU table of the README
      - open: startup 24.5 and mismatch 131.4 run-minutes in the README's table
        (pending ci_time)
+   * - DR-36
+     - A ramp slower than 1 us with en tied to vdd can end the tie early. A
+       rising en soon after power-up lengthens it.
+     - major
+     - en tied to vdd only with the 1 us ramp.
+     - startup bench
+     - open (startup_ramp_record)

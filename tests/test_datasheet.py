@@ -49,7 +49,7 @@ def test_nearer_limit_is_worst_for_a_window(rows):
 def test_higher_value_is_worst_under_a_max(values):
     row = datasheet.Row("farlow", {"name": "noise", "max": 18}, ["tt"], {"tt": values})
     assert row.figure("tt") == 19.0
-    assert row.status() == "missed"
+    assert row.status() == "missed at tt (19)"
 
 
 def test_low_supply_line_is_its_own(rows):
@@ -71,9 +71,74 @@ def test_sampled_row_judges_the_nearer_3_sigma_end(rows):
 # ------------------------------------------------------------------------------
 
 def test_status_names_missed_and_absent_corners(rows):
-    assert rows["farlow", "noise_figure"].status() == "missed at tt, not measured at ss_hot, ff_hot, ff_cold"
-    assert rows["farlow", "conversion_gain"].status() == "not measured at ss_hot, ff_hot, ff_cold"
-    assert rows["farlow", "supply_current"].status() == "not measured"
+    assert rows["farlow", "noise_figure"].status() == "missed at tt (22.5 dB), not judged at ss_hot, ff_hot, ff_cold"
+    assert rows["farlow", "conversion_gain"].status() == "not judged at ss_hot, ff_hot, ff_cold"
+    assert rows["farlow", "supply_current"].status() == "not judged at tt"
+    assert rows["farlow", "supply_current"].stops == {"tt": "no run"}
+
+
+# ------------------------------------------------------------------------------
+# Rows that signoff formed no figure for
+# ------------------------------------------------------------------------------
+
+def test_figures_are_read_from_the_post_step_and_the_deck(rows):
+    settling = rows["farlow", "gate_settling"]
+    assert settling.values["tt"] == [11.1, 3.8]
+    assert settling.figure("tt") == 11.1
+    assert rows["farlow", "bias_startup"].values["tt"] == [14.2]
+    assert settling.read == {"tt"}
+    assert settling.source == "schematic"
+
+
+def test_stopped_check_misses_its_own_row_only(rows):
+    settling = rows["farlow", "gate_settling"]
+    assert settling.failed() == ["ss_cold"]
+    assert settling.status() == "missed at ss_cold (its check failed, no figure), not judged at ss_hot, ff_hot, ff_cold"
+    assert "qa1 is 44.97 mV from its reference" in settling.status(detail=True)
+    assert rows["farlow", "bias_startup"].failed() == []
+    assert rows["farlow", "bias_startup"].status() == "not judged at ss_cold, ss_hot, ff_hot, ff_cold"
+
+
+def test_crashed_post_step_gives_no_figure(rows):
+    assert rows["farlow", "bias_startup"].stops["ss_hot"] == "the post step crashed"
+    assert "ss_hot" not in rows["farlow", "bias_startup"].values
+
+
+def test_samples_that_gave_figures_form_the_3_sigma(rows):
+    offset = rows["farlow", "offset_i"]
+    assert offset.values["tt"] == pytest.approx([-40, 50])
+    assert offset.samples("tt") == 3
+    assert offset.stops["tt"].startswith("1 of 4 samples gave no figure, the first because the deck stopped: "
+                                         "the zero of gate ia1")
+    assert offset.status() == "inside the limit at tt (3 of 20 samples), not judged at ss_cold, ff_cold"
+    assert not offset.met()
+
+
+def test_short_sampled_row_outside_its_limit_is_missed(rows):
+    mismatch = rows["farlow", "iq_gain_mismatch"]
+    assert mismatch.figure("tt") == pytest.approx(1.5433, abs=1e-4)
+    assert mismatch.status().startswith("missed at tt (1.543 dB at 3 sigma, 3 of 20 samples)")
+
+
+def test_figures_read_from_logs_are_never_met(rows):
+    row = datasheet.Row("farlow", {"name": "noise", "max": 18, "unit": "dB"}, ["tt"], {"tt": [12.0]})
+    assert row.met()
+    row.read.add("tt")
+    assert row.status() == "inside the limit on the runs' logs, not judged by signoff"
+    assert not row.met()
+
+
+def test_sample_with_two_values_fails(case_copy):
+    post_log = case_copy / "farlow" / "spec" / "mismatch" / "tt_sample_2" / "post.log"
+    post_log.write_text(post_log.read_text() + "offset_i_mv = 21\n")
+    with pytest.raises(datasheet.DatasheetError, match="printed 2 times"):
+        datasheet.gather(case_copy, {})
+
+
+def test_out_of_reach_row_says_so(rows):
+    row = datasheet.Row("farlow", {"name": "noise", "max": 18, "unit": "dB", "out_of_reach": ["a", "b", "c"]},
+                        ["tt"], {"tt": [22.5]})
+    assert datasheet.status_text(row, False) == "out of reach, missed at tt (22.5 dB)"
 
 
 def test_pending_reason_is_picked_up(rows):
@@ -94,7 +159,7 @@ def test_other_open_items_are_listed(rows):
 
 def test_readme_line_gives_typical_and_other_corners(rows):
     block = datasheet.results(list(rows.values()), "case", "0000000", {"farlow": None, "core": None})
-    assert "| `conversion_gain` | min 8 dB | 10.9 | 9.2 | extracted core | not measured at ss_hot" in block
+    assert "| `conversion_gain` | min 8 dB | 10.9 | 9.2 | extracted core | not judged at ss_hot" in block
     assert "| `gain_low_supply` at vdd=1.4 | min 11 dB | 10.2 |" in block
     assert block.startswith(datasheet.RESULTS_START) and block.endswith(datasheet.RESULTS_END)
 

@@ -35,14 +35,17 @@ is biased through R_G, one nfet in weak inversion whose far end and gate
 follow the LO, so that it stays between 100 and 600 Mohm over the corners. Its
 gate also carries half the gate's RF share, so its current is odd in the RF
 across it and a -18 dBm tone moves the gate mean by under 2 mV. A 200 kohm tie
-through a transmission gate holds every gate at its bootstrap node for 1.2 to
-2.8 us after each rising en. The tie's timer is charged from the beta
-multiplier's current and held in reset while vdd still rises, so the tie also
-fires after a slow supply ramp with en tied to vdd. en low pulls every gate to
-vss. A PMOS-input five-transistor OTA in each channel holds the baseband
-common mode at vref_cm through PMOS bleeders that add current, against NMOS
-sinks whose current follows R_L's. The blocks are listed in the following
-table.
+through a transmission gate holds every gate at its bootstrap node after each
+rising en, for about 1.2 to 2.8 us when the bias has already settled and for
+longer when en rises soon after power-up. The tie's timer is charged from the
+beta multiplier's current and held in reset while vdd rises. With en tied to
+vdd, a supply ramp of 1 us, as the startup bench runs it, fires the tie until
+5 to 15 us after the ramp at every corner. After a slower ramp the tie can end
+before the ramp does, so en must then rise once vdd has settled (section 6 of
+the datasheet). en low pulls every gate to vss. A PMOS-input five-transistor
+OTA in each channel holds the baseband common mode at vref_cm through PMOS
+bleeders that add current, against NMOS sinks whose current follows R_L's. The
+blocks are listed in the following table.
 
 | Cell | Contents | Source |
 |---|---|---|
@@ -134,8 +137,11 @@ Every miss stands in signoff/pending with its figure and cause. The noise
 figure is out of reach in this architecture within the 10 mA supply, as three
 attempts in doc/noise_attempts/ record, and so is the LO buffer swing at
 ss_cold (doc/lo_buffer_attempts/). The gate settling check after a rising en
-fails at ss_cold, where the tie rectifies the slowed bench LO. The crossings
-of the ranges are recorded in doc/crossings.rst.
+fails at ss_cold, where the gates stand off their bootstrap nodes after the
+tie. They do so with the LO at its full rate too, so the startup bench's
+slowed LO is not the cause. The ss_cold gain and compression figures are those
+of settled gates, and they hold once the gates have settled. The crossings of
+the ranges are recorded in doc/crossings.rst.
 
 The time of each bench in that run is listed in the following table.
 
