@@ -233,8 +233,10 @@ returns only through R_G, as described below. With a supply ramp slower than
 1 us, en must therefore rise once vdd has settled.
 
 The tie times above are from the startup bench on commit db9bcda, whole
-circuit with the extracted core (design notes, section 4.2). The startup
-bench runs no slower ramp, and it raises en only once the bias has settled.
+circuit with the extracted core (design notes, section 4.2). The CI run on
+47962dc gave the same times at tt, ss_hot, ff_hot and ff_cold, where its post
+step finished. The startup bench runs no slower ramp, and it raises en only
+once the bias has settled.
 
 The design needs the following sequence.
 

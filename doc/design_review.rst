@@ -394,8 +394,8 @@ result in the sign-off run recorded in the README, or in the run named.
        2 ps, and vb_mix and vctl held in the DC points. gate_bias and startup
        were shortened.
      - the CPU table of the README and the minutes that .ci/run prints
-     - open: 47 minutes and 359 run-minutes in the CI run on ad65335, mismatch
-       131 (pending ci_time)
+     - open: 46 minutes and 352 run-minutes in the CI run on 47962dc,
+       mismatch 125 (pending ci_time)
    * - DR-32
      - tt, a 100 us ramp with en tied to vdd: a tie timed from bias-ready ends
        with 0.75 V of ramp to come, and the gates end the ramp 0.11 to 0.17 V
@@ -435,8 +435,8 @@ result in the sign-off run recorded in the README, or in the run named.
        the late LO run outside CI. The mismatch transient runs at a 4 ps
        ceiling.
      - the CPU table of the README
-     - open: startup 24.5 and mismatch 131.4 run-minutes in the README's table
-       (pending ci_time)
+     - open: startup 29.4 and mismatch 125.2 run-minutes in the CI run on
+       47962dc (pending ci_time)
    * - DR-36
      - A ramp slower than 1 us with en tied to vdd can end the tie early. A
        rising en soon after power-up lengthens it.
