@@ -448,51 +448,71 @@ def sample_number(folder):
     return int(found[1]) if found else -1
 
 
-def read_runs(row, folder, bench):
+def read_runs(row, folder, bench, verdict_text):
     """Figures of a row's places from their runs' logs, where signoff formed none for the row.
 
     signoff forms no figure for a row once any of its runs gives none, so the other runs' figures
     are read here, and a sampled row's mean less and plus 3 sigma is formed from the samples that
     gave one. Only benches with a post step are read, because only its clean log shows that signoff
-    took the run.
+    took the run. verdict_text is signoff's own item for the row. The logs must give the same count
+    of runs without a value as that item, or a log that ended early would pass for a finished run.
     """
+    counted = re.match(r"(\d+) of (\d+) runs gave no value", verdict_text or "")
+    if "post" not in bench or not counted:
+        why = ("signoff formed no figure for the row" if "post" not in bench else
+               "signoff formed no figure, and its report gives no count of the runs without one")
+        for place in row.absent():
+            row.stops[place] = why
+        return
+
     quantity = row.spec["figure"].split(".", 1)[1]
+    values, notes, stops = {}, {}, {}
+    missing = total = 0
     for place in row.absent():
         name = re.sub(r"[^\w.+-]", "_", place)
-        if "post" not in bench:
-            row.stops[place] = "signoff formed no figure for the row"
-            continue
         if not row.spec.get("samples"):
+            total += 1
             figures, stop = run_figures(folder / name, quantity)
             if figures is None:
-                row.stops[place] = stop
+                missing += 1
+                stops[place] = stop
             else:
-                row.values[place] = figures
-                row.read.add(place)
+                values[place] = figures
             continue
 
         if row.spec.get("statistic") != "3sigma":
             raise DatasheetError(f"row {row.name}: only a 3-sigma statistic can be formed from sample logs")
         runs = sorted(folder.glob(f"{name}_sample_*"), key=sample_number)
-        numbers, stops = [], []
+        numbers, stopped = [], []
         for run in runs:
             figures, stop = run_figures(run, quantity)
             if figures is None:
-                stops.append(stop)
+                stopped.append(stop)
             elif len(set(figures)) != 1:
                 raise DatasheetError(f"{run}: {quantity} was printed {len(figures)} times, and a sample needs one")
             else:
                 numbers.append(figures[0])
         if not runs:
-            row.stops[place] = "no run"
-        elif stops:
-            row.stops[place] = (f"{len(stops)} of {len(runs)} samples gave no figure, the first because "
-                                f"{stops[0]}")
+            stops[place] = "no run"
+            missing += row.spec["samples"]
+            total += row.spec["samples"]
+            continue
+        missing += len(stopped)
+        total += len(runs)
+        if stopped:
+            stops[place] = f"{len(stopped)} of {len(runs)} samples gave no figure, the first because {stopped[0]}"
         if len(numbers) >= 2:
             mean, sigma = float(np.mean(numbers)), float(np.std(numbers, ddof=1))
-            row.values[place] = [mean - 3 * sigma, mean + 3 * sigma]
-            row.notes[place] = f"3sigma of {len(numbers)} samples"
-            row.read.add(place)
+            values[place] = [mean - 3 * sigma, mean + 3 * sigma]
+            notes[place] = f"3sigma of {len(numbers)} samples"
+
+    if (missing, total) != (int(counted[1]), int(counted[2])):
+        raise DatasheetError(f"row {row.name}: signoff counts {counted[1]} of {counted[2]} runs without a value, "
+                             f"and the logs {missing} of {total}")
+    row.values.update(values)
+    row.notes.update(notes)
+    row.stops.update(stops)
+    row.read.update(values)
 
 
 def gather(run_folder, pending):
@@ -504,6 +524,9 @@ def gather(run_folder, pending):
         benches = {bench["name"]: bench for bench in configuration["bench"]}
         folder = Path(run_folder) / name
         values = read_values(folder / "spec" / "values.csv")
+        report = read_report(folder, name)
+        verdicts = {item.get("name"): item.get("text", "")
+                    for item in ((report or {}).get("checks", {}).get("spec") or {}).get("items", [])}
         known = {spec["name"] for spec in configuration["spec"]}
         stray = sorted({value.row for value in values} - known)
         if stray:
@@ -519,7 +542,7 @@ def gather(run_folder, pending):
                     row.notes[place.strip()] = note.strip()
             bench_name = spec["figure"].split(".")[0]
             if bench_name in benches:
-                read_runs(row, folder / "spec" / bench_name, benches[bench_name])
+                read_runs(row, folder / "spec" / bench_name, benches[bench_name], verdicts.get(spec["name"]))
             row.source = source_of(configuration, spec, own, folder, bool(row.read))
             row.pending_key = pending_key(pending, name, spec["name"])
             row.pending = pending.get(row.pending_key)

@@ -271,9 +271,9 @@ running), which is not one of the project's benches, left the gates standing
 off r after the tie at ss_cold as well, so the bench's slowed LO is not the
 cause. The conversion and compression benches start every gate at its running
 level, so the ss_cold gain and compression figures of section 4 are those of
-settled gates, and they hold once the gates have settled. In the microseconds
-after the tie, before R_G has settled the gates, the gain and compression at
-ss_cold differ from them.
+settled gates, and they hold once the gates have settled. In the full-rate
+run, the gain and compression read in the microseconds after the tie, before
+R_G had settled the gates, differed from them.
 
 7 Error budget
 ==============

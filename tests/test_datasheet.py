@@ -74,7 +74,7 @@ def test_status_names_missed_and_absent_corners(rows):
     assert rows["farlow", "noise_figure"].status() == "missed at tt (22.5 dB), not judged at ss_hot, ff_hot, ff_cold"
     assert rows["farlow", "conversion_gain"].status() == "not judged at ss_hot, ff_hot, ff_cold"
     assert rows["farlow", "supply_current"].status() == "not judged at tt"
-    assert rows["farlow", "supply_current"].stops == {"tt": "no run"}
+    assert rows["farlow", "supply_current"].stops["tt"].endswith("gives no count of the runs without one")
 
 
 # ------------------------------------------------------------------------------
@@ -126,6 +126,21 @@ def test_figures_read_from_logs_are_never_met(rows):
     row.read.add("tt")
     assert row.status() == "inside the limit on the runs' logs, not judged by signoff"
     assert not row.met()
+
+
+def test_log_that_ended_early_fails(case_copy):
+    # a post step stopped before its error line leaves a log that reads as a finished run
+    (case_copy / "farlow" / "spec" / "startup" / "ss_cold" / "post.log").write_text("gate_settle_us = 9.6\n")
+    with pytest.raises(datasheet.DatasheetError, match="signoff counts 4 of 5 runs without a value, and the logs 3 of 5"):
+        datasheet.gather(case_copy, {})
+
+
+def test_nothing_is_read_without_signoffs_count(case_copy):
+    (case_copy / "farlow" / "report.json").unlink()
+    found, _ = datasheet.gather(case_copy, {})
+    settling = next(row for row in found if row.name == "gate_settling")
+    assert not settling.read and not settling.values
+    assert settling.status() == "not judged at tt, ss_cold, ss_hot, ff_hot, ff_cold"
 
 
 def test_sample_with_two_values_fails(case_copy):

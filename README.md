@@ -40,9 +40,11 @@ rising en, for about 1.2 to 2.8 us when the bias has already settled and for
 longer when en rises soon after power-up. The tie's timer is charged from the
 beta multiplier's current and held in reset while vdd rises. With en tied to
 vdd, a supply ramp of 1 us, as the startup bench runs it, fires the tie until
-5 to 15 us after the ramp at every corner. After a slower ramp the tie can end
-before the ramp does, so en must then rise once vdd has settled (section 6 of
-the datasheet). en low pulls every gate to vss. A PMOS-input five-transistor
+5 to 15 us after the ramp at every corner. Both tie times are from the startup
+bench on the whole circuit with the extracted core (commit db9bcda, and the CI
+run named in section 3 at the corners where it gave them). After a slower ramp
+the tie can end before the ramp does, so en must then rise once vdd has
+settled (section 6 of the datasheet). en low pulls every gate to vss. A PMOS-input five-transistor
 OTA in each channel holds the baseband common mode at vref_cm through PMOS
 bleeders that add current, against NMOS sinks whose current follows R_L's. The
 blocks are listed in the following table.
@@ -141,7 +143,8 @@ figure is out of reach in this architecture within the 10 mA supply, as three
 attempts in doc/noise_attempts/ record, and so is the LO buffer swing at
 ss_cold (doc/lo_buffer_attempts/). The gate settling check after a rising en
 fails at ss_cold, where the gates stand off their bootstrap nodes after the
-tie. They do so with the LO at its full rate too, so the startup bench's
+tie. A run of the whole circuit with the LO at its full rate, which is not
+one of the project's benches, left them off as well, so the startup bench's
 slowed LO is not the cause. The ss_cold gain and compression figures are those
 of settled gates, and they hold once the gates have settled. The crossings of
 the ranges are recorded in doc/crossings.rst.
